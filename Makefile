@@ -12,7 +12,7 @@ help:
 	@echo "make corners CORNER=tt VDD=3.3 VIEW=sch   temperature sweep of VREF, box TC and IDD"
 	@echo "make test                                 Tcl tests, then signoff run"
 	@echo "make runs                                 recorded schematic runs into runs/schematic/"
-	@echo "make trim-table                           codes deck and sweeps into scripts/trim_table.tcl"
+	@echo "make trim-table                           codes deck and sweeps into scripts/lib/trim_table.tcl"
 	@echo "make mc | trim | layout | model-check     not built yet"
 
 # Arguments reach the script through the environment, never the shell line.
@@ -35,7 +35,7 @@ runs:
 	@bash scripts/record_runs.sh
 
 # Typical code table and trim target: the codes deck, then sweeps at codes 12
-# and 20 (scripts/target.tcl), written to scripts/trim_table.tcl.
+# and 20 (scripts/target.tcl), written to scripts/lib/trim_table.tcl.
 trim-table:
 	@signoff sim signoff/fennel_ref.toml codes --corner typ --out build/trim-table
 	@tclsh scripts/target.tcl build/trim-table/spec/codes/typ/run.log

@@ -24,8 +24,8 @@ namespace eval corners {
     variable settle_tol  1e-3
 }
 
-source [file join $corners::scripts measure.tcl]
-source [file join $corners::scripts deck.tcl]
+source [file join $corners::scripts lib measure.tcl]
+source [file join $corners::scripts lib deck.tcl]
 
 # ----------------------------------------------------------------------------
 # Arguments

@@ -94,5 +94,5 @@ for {set code 0} {$code < 32} {incr code 8} {
     lappend lines "        [lrange $table $code [expr {$code + 7}]]"
 }
 lappend lines "    }" "}"
-deck::write [file join $corners::scripts trim_table.tcl] [join $lines \n]
+deck::write [file join $corners::scripts lib trim_table.tcl] [join $lines \n]
 puts "trim target [format %.6f $target] V at code [format %.2f $zero]"

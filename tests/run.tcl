@@ -12,7 +12,7 @@ set project [file dirname $tests]
 set cases   [file join $tests cases]
 set unloaded 0
 
-if {[catch {source [file join $project scripts measure.tcl]} message]} {
+if {[catch {source [file join $project scripts lib measure.tcl]} message]} {
     puts "LOAD ERROR measure.tcl: $message"
     incr unloaded
 }

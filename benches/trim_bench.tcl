@@ -4,8 +4,8 @@
 # Reading at code 16, code search and reading at the chosen code all happen
 # in one ngspice run, so every step sees the same mismatch sample.
 
-source [file join [file dirname [info script]] bench.tcl]
-source [file join [file dirname [info script]] trim.tcl]
+source [file join [file dirname [info script]] .. scripts lib bench.tcl]
+source [file join [file dirname [info script]] .. scripts lib trim.tcl]
 
 set vdd [bench::setting SIGNOFF_VDD]
 set cells [bench::setting SIGNOFF_NETLIST]

@@ -4,7 +4,7 @@
 # Reads startup.txt (time, VREF) that benches/startup.sp writes in the run
 # folder and prints t_settle_us, counted from the start of the supply ramp.
 
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] .. scripts lib measure.tcl]
 
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set rows [measure::read_table [file join $folder startup.txt]]

@@ -4,7 +4,7 @@
 # VDD reaches the macro through 10 Ohm of source impedance. The operating
 # point is seeded from a start-up transient and checked against it.
 
-source [file join [file dirname [info script]] bench.tcl]
+source [file join [file dirname [info script]] .. scripts lib bench.tcl]
 
 set vdd [bench::setting SIGNOFF_VDD]
 set cells [bench::setting SIGNOFF_NETLIST]

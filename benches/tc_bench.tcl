@@ -14,10 +14,10 @@
 # curvature branch takes out. The copy is made by instance name, so it needs
 # the schematic netlist and fails without it.
 #
-# usage: tclsh scripts/tc_bench.tcl
+# usage: tclsh benches/tc_bench.tcl
 
-source [file join [file dirname [info script]] bench.tcl]
-source [file join [file dirname [info script]] trim.tcl]
+source [file join [file dirname [info script]] .. scripts lib bench.tcl]
+source [file join [file dirname [info script]] .. scripts lib trim.tcl]
 
 set temps {-40 -25 -10 5 25 40 55 70 85 100 115 125}
 set vdd [bench::setting SIGNOFF_VDD]

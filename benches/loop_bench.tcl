@@ -12,10 +12,10 @@
 # codes 0, 16 and 31 (design review O3). Each code prints its margins and
 # the sign of the main loop's DC gain; pm_deg is the smallest margin of all.
 #
-# usage: tclsh scripts/loop_bench.tcl [code ...]    (default 0 16 31)
+# usage: tclsh benches/loop_bench.tcl [code ...]    (default 0 16 31)
 
-source [file join [file dirname [info script]] bench.tcl]
-source [file join [file dirname [info script]] trim.tcl]
+source [file join [file dirname [info script]] .. scripts lib bench.tcl]
+source [file join [file dirname [info script]] .. scripts lib trim.tcl]
 
 set codes [expr {[llength $argv] ? $argv : {0 16 31}}]
 foreach code $codes {

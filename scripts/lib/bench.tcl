@@ -9,7 +9,7 @@ package require Tcl 8.6
 
 namespace eval bench {
     variable scripts [file dirname [file normalize [info script]]]
-    variable root    [file dirname $scripts]
+    variable root    [file dirname [file dirname $scripts]]
 }
 
 source [file join $bench::scripts measure.tcl]

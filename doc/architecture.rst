@@ -1,0 +1,123 @@
+Architecture as built
+=====================
+
+fennel-ref is a Kuijk bandgap loop on IHP SG13G2 with a curvature branch
+and a 5-bit tap trim. This document holds the design as it is built and
+each change from the first plan, with its reason. The first plan put the
+core at one Q1 unit, a current ratio of about 1 between the branches, an
+output stage whose pull-up was a copy of I_Z, and a start-up that sensed
+VREF. The review of the first cut (doc/design_review.rst, section 6)
+showed that each of these fails a binding row, and the changes below
+replace them.
+
+1 Core
+------
+
+The core is a Kuijk loop. The amplifier holds node A (Q1) equal to the
+tap of the PTAT string that feeds the Q2 array, and VREF is taken above
+the core node VC through R1 and R2. With the tap at a fraction x of the
+string R_S counted from node B, the relations of the first plan still
+hold.
+
+.. code-block:: text
+
+   I_B      = dVBE / (x R_S)
+   I_A/I_B  = (1 - x) R_S / R_A
+   dVBE     = VT ln(12 I_A/I_B)          (Q2 has 12 times Q1's units)
+   VC       = VBE1 + dVBE (1 - x)/x
+   VREF     = VC (1 + R1/R2) + R1 (I_A + I_B)
+
+The kit draws the area of each npn13G2 instance with 10 % sigma, whatever
+its Nx, so only separate instances average. A 1 % error in the
+saturation current of Q1 moves dVBE by VT/100, which the PTAT gain
+multiplies into VREF. The first cut had one Q1 unit, a current ratio
+near 1 (dVBE of 64 mV) and a gain from dVBE to VREF of about 10.6, so Q1
+alone spread VREF by 35 mV (one sigma). The core is therefore changed as
+follows.
+
+* Q1 is eight unit instances, Q2 is 96 (the 1:12 emitter ratio kept) and
+  Q3 is eight.
+* Branch A runs at about eight times branch B's current, so the density
+  ratio is 96 and dVBE is about 122 mV at 27 C. The gain from dVBE (or
+  from an amplifier offset) to VREF falls to about 7.6.
+* Every resistor stays one rppd unit (w=1u l=80u, about 20.6 kOhm). The
+  unit counts are R1 1.5 (one unit and a parallel pair), R2 8, R_A 2, the
+  upper string 15, the lower string 9 and R_nl 35. The trim segment is 31
+  steps of rppd w=2u l=6.2u between them.
+* I_A is about 5.2 uA, I_B about 0.65 uA and the divider current about
+  5.3 uA, so the core and divider take about 11 uA.
+* R_nl now draws about 35 nA from the top of the segment into Q3, whose
+  node sits about 25 mV below it. Its weight R_upper/R_nl is set for zero
+  curvature at the typical corner, which a scratch study with an ideal
+  amplifier found near 35 units. The bow left is the cubic part of VBE,
+  about 4 ppm/C.
+
+The budget for the untrimmed spread at code 16 is a sigma of at most 1 %
+at each corner, with every sample within 4 % of the trim target. The HBT
+and resistor share is about 7 mV. The amplifier's input-referred offset
+must stay below 0.25 mV (one sigma), about 1.9 mV at VREF, because an
+offset is not PTAT: the trim removes it with the PTAT gain and tilts the
+slope by about 2.8 ppm/C for each millivolt at VREF. The mirror and pair
+areas follow from that.
+
+2 Output stage
+--------------
+
+In the first cut the pull-up was twelve copies of I_Z = VREF/R_Z, and the
+amplifier's second stage pulled down. The pull-up's current rose with
+VREF by about 10.9 uS, more than the core's conductance, so with the
+amplifier out of control (the start-up clamp, no pair headroom, a supply
+dip) VREF ran away, up to 1.95 V or down to 0.04 V.
+
+The output stage is changed so that nothing feeds VREF with a current
+that grows with VREF faster than the load takes it. The amplifier
+drives a PMOS pull-up between VDD and VREF, and the sink at VREF is an
+NMOS copy of I_Z, which rises with VREF and so steadies the node. The
+first stage is a PMOS-input stage whose output is referred to VDD (a
+symmetric current-mirror OTA or a folded cascode), so the pull-up's gate
+follows VDD and the stage adds supply rejection. The pull-up is a common
+source stage, inverting, so Miller compensation from VREF to the first
+stage's output still applies. The sink carries at least 5 uA so that the
+output pole stays above the unity-gain frequency at 125 C.
+
+3 Start-up
+----------
+
+The first start-up released once the amplifier mirror carried a copy of
+the kick and VREF had passed a PMOS detector near 0.77 V. The core
+conducts only from a VREF of about 0.9 V and the amplifier needs about
+1.9 V of VDD, so on a slow ramp at the slow corner the start-up released
+at a VDD of 1.56 V and the loop fell back to the zero state.
+
+The start-up now releases on two conditions together. The core must
+carry current, sensed from a copy of node A's current or a device that
+conducts only once branch A does, and VDD must have the headroom that
+the amplifier's tail and the pull-up need. Until both hold, the start-up
+keeps injecting. Every HBT stays diode-connected, so the sense is made
+with MOS devices. After the release the start-up draws and injects at
+most 10 nA at the fast corner and 125 C. The peak VREF during the start
+must stay at or below 1.26 V on ramps of 1 us, 10 us and 1 ms at every
+corner.
+
+4 V-to-I and the copies of I_Z
+------------------------------
+
+I_Z = VREF/R_Z is made by forcing VREF across R_Z. At 2.5 V and -40 C
+with ss devices, the first V-to-I's follower MF was in triode, so I_Z and
+every copy followed VDD and PSRR at 1 kHz fell to 42.7 dB. The V-to-I
+keeps its devices in saturation down to 2.5 V at the slow corner, and the
+copies that feed the core (Q3's current) and the output sink are
+cascoded or long enough that a change of VDD from 2.5 to 3.6 V moves Q3's
+current by less than 0.5 %.
+
+5 Trim procedure
+----------------
+
+The trim is one reading of VREF at code 16 and 25 C. The first procedure
+added the typical code table, in volts, to the reading. A sample's steps
+scale with its own PTAT part, so far codes missed. The procedure now
+predicts VREF at each code as the reading times the typical table's ratio
+to code 16, with a correction fitted from make mc runs at the three
+corners at seeds that the sign-off never uses. The fit is a generated
+file, committed with its generator and its make target, and make trim,
+make mc and the trim and tc benches use the same Tcl procedure.
