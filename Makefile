@@ -2,18 +2,24 @@
 # Makefile  Top-level commands of fennel-ref
 # ----------------------------------------------------------------------------
 
-CORNER ?= tt
-VDD    ?= 3.3
-VIEW   ?= sch
+CORNER  ?= tt
+VDD     ?= 3.3
+VIEW    ?= sch
+SEED    ?= 7
+COUNT   ?= 40
+WORKERS ?= 8
 
-.PHONY: help corners test runs trim-table mc trim layout model-check
+.PHONY: help corners test runs trim-fit mc trim layout layout-clean model-check
 
 help:
 	@echo "make corners CORNER=tt VDD=3.3 VIEW=sch   temperature sweep of VREF, box TC and IDD"
 	@echo "make test                                 Tcl tests, then signoff run"
 	@echo "make runs                                 recorded schematic runs into runs/schematic/"
-	@echo "make trim-table                           codes deck and sweeps into scripts/lib/trim_table.tcl"
-	@echo "make mc | trim | layout | model-check     not built yet"
+	@echo "make mc CORNER=ss VDD=2.5 SEED=7          mismatch set of 40, trimmed, spread and box TC"
+	@echo "make trim VREF25=1.2134                   trim code from one reading at 25 C"
+	@echo "make trim-fit                             code table, target and step fit into scripts/lib/trim_table.tcl"
+	@echo "make layout                               core GDS into build/fennel_core.gds"
+	@echo "make model-check                          not built yet"
 
 # Arguments reach the script through the environment, never the shell line.
 corners: export CORNER := $(CORNER)
@@ -34,24 +40,51 @@ test:
 runs:
 	@bash scripts/record_runs.sh
 
-# Typical code table and trim target: the codes deck, then sweeps at codes 12
-# and 20 (scripts/target.tcl), written to scripts/lib/trim_table.tcl.
-trim-table:
-	@signoff sim signoff/fennel_ref.toml codes --corner typ --out build/trim-table
-	@tclsh scripts/target.tcl build/trim-table/spec/codes/typ/run.log
+# Mismatch set and trim. Arguments reach the scripts through the
+# environment, never the shell line.
+mc: export CORNER  := $(CORNER)
+mc: export VDD     := $(VDD)
+mc: export SEED    := $(SEED)
+mc: export VIEW    := $(VIEW)
+mc: export COUNT   := $(COUNT)
+mc: export WORKERS := $(WORKERS)
+mc:
+	@tclsh scripts/mc.tcl "$$CORNER" "$$VDD" "$$SEED" "$$VIEW" "$$COUNT" "$$WORKERS"
+
+trim: export VREF25 := $(VREF25)
+trim:
+	@tclsh scripts/trim.tcl "$$VREF25"
+
+# Typical code table, trim target and step-scale fit from mismatch runs at
+# seeds that the sign-off never uses (scripts/fit_trim.tcl).
+trim-fit: export WORKERS := $(WORKERS)
+trim-fit:
+	@tclsh scripts/fit_trim.tcl "$$WORKERS"
+
+# ----------------------------------------------------------------------------
+# Core layout
+# ----------------------------------------------------------------------------
+# Magic draws the core, EXTBlock is added over the rppd row (Magic writes
+# none), and the project's own rule check (LU.b, wide-line space) runs on
+# the result. Paths stay relative, so a copied build folder is used.
+MAGICRC    ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	@mkdir -p build
+	@rm -f build/fennel_core_magic.gds build/fennel_core.gds
+	@cd build && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/fennel_core.tcl > fennel_core_magic.log 2>&1 \
+		|| { tail -20 fennel_core_magic.log; exit 1; }
+	@test -s build/fennel_core_magic.gds || { tail -20 build/fennel_core_magic.log; exit 1; }
+	@$(PYTHON_EXE) layout/extblock.py build/fennel_core_magic.gds build/fennel_core.gds
+	@$(PYTHON_EXE) scripts/layout_rules.py build/fennel_core.gds
+
+layout-clean:
+	rm -f build/fennel_core_magic.gds build/fennel_core_magic.log build/fennel_core.gds
 
 # ----------------------------------------------------------------------------
 # Not built yet
 # ----------------------------------------------------------------------------
-
-mc:
-	@echo "make mc: not built yet (scripts/mc.tcl, the fixed-seed mismatch sweep, is missing)"; exit 1
-
-trim:
-	@echo "make trim: not built yet (scripts/trim.tcl and its code table from make mc are missing)"; exit 1
-
-layout:
-	@echo "make layout: not built yet (the Magic Tcl script for the core layout is missing)"; exit 1
 
 model-check:
 	@echo "make model-check: not built yet (the Verilog-A model and its comparison script are missing)"; exit 1

@@ -17,12 +17,12 @@ set deck [join [list [bench::preamble "one-point trim" $cells 16] \
     "RSUPD  vddd_s  VDDD  10" \
     ".option method=gear" \
     ".control" \
-    "tran 50n 150u" \
+    "tran 200n 150u" \
     "meas tran v16 avg v(VREF) from=130u to=150u" \
     [trim::search_lines] \
     "alterparam code = \$&trim_code" \
     "reset" \
-    "tran 50n 150u" \
+    "tran 200n 150u" \
     "meas tran vtrim avg v(VREF) from=130u to=150u" \
     ".endc" \
     ".end"] \n]

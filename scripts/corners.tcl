@@ -5,18 +5,20 @@
 package require Tcl 8.6
 
 namespace eval corners {
-    variable scripts [file dirname [file normalize [info script]]]
+    variable self    [file normalize [info script]]
+    variable scripts [file dirname $self]
     variable root    [file dirname $scripts]
     # signoff's configuration, whose [spice] options the decks share
     variable config  [file join $root signoff fennel_ref.toml]
     variable temps   {-40 -25 -10 5 25 40 55 70 85 100 115 125}
 
-    # Bench timing (s)
+    # Bench timing (s); 200 ns steps read VREF as 50 ns did, to 1 uV
     variable ramp   10e-6
-    variable stop   300e-6
-    variable step   50e-9
-    variable window {280e-6 300e-6}
+    variable stop   200e-6
+    variable step   200e-9
+    variable window {180e-6 200e-6}
     variable code   16
+    variable workers 8
 
     # Start-up check and settling band
     variable vref_low    1.0
@@ -24,8 +26,7 @@ namespace eval corners {
     variable settle_tol  1e-3
 }
 
-source [file join $corners::scripts lib measure.tcl]
-source [file join $corners::scripts lib deck.tcl]
+source [file join $corners::scripts lib sample.tcl]
 
 # ----------------------------------------------------------------------------
 # Arguments
@@ -41,13 +42,18 @@ proc corners::check {corner vdd view} {
     if {$vdd < 2.5 || $vdd > 3.6} {
         error "VDD $vdd V is outside 2.5 to 3.6 V"
     }
-    if {$view eq "ext"} {
-        error "the extracted view is not built yet (no build/extracted netlist of the core)"
-    }
-    if {$view ne "sch"} {
+    if {$view ni {sch ext}} {
         error "unknown view '$view' (sch or ext)"
     }
+    if {$view eq "ext" && ![file isfile [extracted]]} {
+        error "the extracted view needs build/extracted/fennel_core.spice (make layout, then signoff extract signoff/fennel_core.toml fennel_core)"
+    }
     return [list $corner [format %g $vdd] $view]
+}
+
+proc corners::extracted {} {
+    variable root
+    file join $root build extracted fennel_core.spice
 }
 
 # ----------------------------------------------------------------------------
@@ -65,22 +71,23 @@ proc corners::code_sources {code vddd} {
     join $lines \n
 }
 
-# The transient options of signoff's benches, from the [spice] table of
-# signoff/fennel_ref.toml, so make corners runs with the same ones.
-proc corners::spice_options {} {
-    variable config
-    set channel [open $config r]
-    set text [read $channel]
-    close $channel
-    if {![regexp {(?n)^\[spice\]\n(?:[^\[\n][^\n]*\n)*?options\s*=\s*"([^"]*)"} $text -> options]} {
-        error "no \[spice\] options in $config"
+# Include lines of every block, the core extracted for view ext.
+proc corners::includes {view} {
+    variable root
+    set lines {}
+    foreach path [deck::netlists $root] {
+        if {$view eq "ext" && [file tail $path] eq "fennel_core.sp"} {
+            set path [extracted]
+        }
+        lappend lines ".include $path"
     }
-    return $options
+    join $lines \n
 }
 
-proc corners::bench {corner vdd temp wave} {
+proc corners::bench {corner vdd temp wave {view sch}} {
     variable root
     variable code
+    variable config
     variable ramp
     variable stop
     variable step
@@ -90,10 +97,10 @@ proc corners::bench {corner vdd temp wave} {
 
 [deck::models $corner]
 
-[deck::includes $root]
+[includes $view]
 
 .temp $temp
-.option method=gear [spice_options]
+.option method=gear [deck::spice_options $config]
 
 * Supplies from zero
 Vvdd    vdd_source    0      PWL(0 0 $ramp $vdd)
@@ -124,7 +131,7 @@ wrdata $wave v(vref) i(vvdd)
 # One temperature point
 # ----------------------------------------------------------------------------
 
-proc corners::point {folder corner vdd temp} {
+proc corners::point {folder corner vdd temp {view sch}} {
     variable stop
     variable window
     variable vref_low
@@ -133,7 +140,7 @@ proc corners::point {folder corner vdd temp} {
 
     set name  temp_$temp
     set wave  $name.txt
-    deck::write [file join $folder $name.sp] [bench $corner $vdd $temp $wave]
+    deck::write [file join $folder $name.sp] [bench $corner $vdd $temp $wave $view]
     set status [deck::run $folder $name.sp $name.log]
     set result [dict create temp $temp ok 0]
 
@@ -197,9 +204,13 @@ proc corners::cell {result key pattern scale} {
     format $pattern [expr {[dict get $result $key] * $scale}]
 }
 
+# Each temperature point runs as its own process (corners.tcl point ...),
+# at most workers at a time, one folder for all with a deck a point.
 proc corners::sweep {corner vdd view} {
     variable root
     variable temps
+    variable workers
+    variable self
 
     # Run folder, emptied first
     set folder [file join $root build corners ${corner}_${vdd}_$view]
@@ -209,19 +220,30 @@ proc corners::sweep {corner vdd view} {
     file mkdir $folder
     deck::write [file join $folder .spiceinit] $spiceinit
 
+    puts "fennel_ref corners: $corner, VDD $vdd V, view $view, $workers points at a time"
+    set jobs {}
+    foreach temp $temps {
+        lappend jobs [list "$temp C" [list [info nameofexecutable] $self \
+            point $folder $corner $vdd $temp $view]]
+    }
+    set started [clock seconds]
+    sample::pool $jobs $workers
+
     set lines [list "fennel_ref corners: $corner, VDD $vdd V, view $view" ""]
     lappend lines [format "%6s  %9s  %9s  %11s" "T (C)" "VREF (V)" "IDD (uA)" "settle (us)"]
-    puts [join $lines \n]
     set results {}
     set failed 0
-
     foreach temp $temps {
-        set result [point $folder $corner $vdd $temp]
+        set path [file join $folder temp_$temp.result]
+        if {[file isfile $path]} {
+            set result [deck::read_text $path]
+        } else {
+            set result [dict create temp $temp ok 0 error "the point wrote no result, see temp_$temp.log"]
+        }
         set note [expr {[dict get $result ok] ? "" : "FAIL [dict get $result error]"}]
         set line [format "%6s  %9s  %9s  %11s  %s" $temp \
             [cell $result vref %.5f 1] [cell $result idd %.2f 1e6] \
             [cell $result settle %.1f 1e6] $note]
-        puts [string trimright $line]
         lappend lines [string trimright $line]
         if {[dict get $result ok]} {
             lappend results $result
@@ -239,12 +261,20 @@ proc corners::sweep {corner vdd view} {
     } else {
         lappend figures "$failed of [llength $temps] points failed, no sweep figures"
     }
-    puts [join $figures \n]
+    lappend figures [format "%-19s = %d" wall_time_s [expr {[clock seconds] - $started}]]
+    puts [join [concat $lines $figures] \n]
     deck::write [file join $folder results.txt] [join [concat $lines $figures] \n]
     return [expr {$failed == 0}]
 }
 
 proc corners::main {arguments} {
+    # one temperature point, run by the sweep
+    if {[lindex $arguments 0] eq "point" && [llength $arguments] == 6} {
+        lassign $arguments - folder corner vdd temp view
+        set result [point $folder $corner $vdd $temp $view]
+        deck::write [file join $folder temp_$temp.result] $result
+        return [expr {[dict get $result ok] ? 0 : 1}]
+    }
     if {[llength $arguments] != 3} {
         puts stderr "usage: tclsh corners.tcl CORNER VDD VIEW"
         return 2

@@ -49,9 +49,14 @@ test corners-high-vdd {a VDD above 3.6 V is refused} -body {
     run_corners ff 3.61 sch
 } -result {1 {corners: VDD 3.61 V is outside 2.5 to 3.6 V} 0}
 
-test corners-ext {the extracted view is refused until it exists} -body {
-    run_corners tt 3.3 ext
-} -match glob -result {1 {corners: the extracted view is not built yet*} 0}
+test corners-ext {the extracted view is refused while its netlist is missing} -setup {
+    set saved_root $corners::root
+    set corners::root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] fennel_noext_[pid]]
+} -body {
+    corners::check tt 3.3 ext
+} -cleanup {
+    set corners::root $saved_root
+} -returnCodes error -match glob -result {the extracted view needs build/extracted/fennel_core.spice*}
 
 test corners-bad-view {an unknown view is refused} -body {
     run_corners tt 3.3 layout
@@ -109,7 +114,7 @@ test corners-bench {the bench includes the blocks in order at its corner} -setup
 } -cleanup {
     set corners::root $saved_root
     file delete -force $scratch
-} -result {{fennel_core.sp fennel_trim.sp fennel_ls.sp fennel_ea.sp fennel_startup.sp fennel_ref.sp} {.temp -40} {vdd_source 0 PWL(0 0 10e-6 2.5)} {vddd_source 0 PWL(0 0 10e-6 1.08)} {tran 50e-9 300e-6} {* fennel_ref temperature point, ss, VDD 2.5 V, -40 C}}
+} -result {{fennel_core.sp fennel_trim.sp fennel_ls.sp fennel_ea.sp fennel_startup.sp fennel_ref.sp} {.temp -40} {vdd_source 0 PWL(0 0 10e-6 2.5)} {vddd_source 0 PWL(0 0 10e-6 1.08)} {tran 200e-9 200e-6} {* fennel_ref temperature point, ss, VDD 2.5 V, -40 C}}
 
 test corners-missing-netlist {a missing block netlist fails before any run} -setup {
     file mkdir [file join $scratch sch]
@@ -131,8 +136,8 @@ test corners-make-refuses {make corners with a bad corner fails and writes nothi
 } -result {1 1 1}
 
 test corners-make-stubs {targets not built yet fail and say so} -body {
-    lmap target {mc trim layout model-check} {
+    lmap target {model-check} {
         set status [catch {exec make -s -C $project $target 2>@1} output]
         list $status [string match "*not built yet*" $output]
     }
-} -result {{1 1} {1 1} {1 1} {1 1}}
+} -result {{1 1}}

@@ -84,14 +84,7 @@ emit "" "* R_nl, $rnl units between Q3 and the top of the trim segment. It draws
     "* R_upper/R_nl was set for zero curvature of VREF at the typical corner."
 chain RNL IQ3 STOP $rnl
 
-emit "" $rule "* Wire loads" $rule \
-    "* string and branch nets run the length of the resistor array" \
-    "CW_VC    VC     VSS  40f" \
-    "CW_VA    VA     VSS  20f" \
-    "CW_VB    VB     VSS  30f" \
-    "CW_STOP  STOP   VSS  20f" \
-    "CW_IQ3   IQ3    VSS  20f" \
-    "" ".ends fennel_core"
+emit "" ".ends fennel_core"
 
 set channel [open $output w]
 puts $channel [join $lines \n]

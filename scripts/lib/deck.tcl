@@ -71,12 +71,30 @@ proc deck::corner {name key} {
 # Deck text
 # ----------------------------------------------------------------------------
 
-proc deck::models {name} {
+# The transient options of signoff's benches, from the [spice] table of
+# signoff/fennel_ref.toml, so the project's own decks run with the same ones.
+proc deck::spice_options {config} {
+    set channel [open $config r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {(?n)^\[spice\]\n(?:[^\[\n][^\n]*\n)*?options\s*=\s*"([^"]*)"} $text -> options]} {
+        error "no \[spice\] options in $config"
+    }
+    return $options
+}
+
+# The corner's model libraries; with mismatch, the statistical ones, which
+# draw each device from the deck's .option seed.
+proc deck::models {name {mismatch 0}} {
     variable libraries
     set kit [kit]
     set lines {}
     foreach {library key} $libraries {
-        lappend lines ".lib [file join $kit models $library] [corner $name $key]"
+        set section [corner $name $key]
+        if {$mismatch && $key ne "dio"} {
+            append section _mismatch
+        }
+        lappend lines ".lib [file join $kit models $library] $section"
     }
     join $lines \n
 }
@@ -106,6 +124,13 @@ proc deck::spiceinit {} {
 # ----------------------------------------------------------------------------
 # Files and runs
 # ----------------------------------------------------------------------------
+
+proc deck::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
 
 proc deck::write {path text} {
     set channel [open $path w]

@@ -1,30 +1,43 @@
 # ----------------------------------------------------------------------------
 # trim.tcl  One-point trim from a reading at code 16
 # ----------------------------------------------------------------------------
-# The code is the one whose predicted VREF lies nearest the trim target. The
-# prediction is the reading at code 16 plus the typical code table's offset
-# from code 16, so the uneven steps of the tap string are taken as simulated.
+# A sample's VREF at code c is predicted from its reading at code 16 as
+#
+#   V(c) = V16 + k (T(c) - T(16)),   k = a + b (V16/T(16) - 1)
+#
+# where T is the typical code table and k scales the steps with the
+# sample's own PTAT part. a and b are fitted from mismatch runs at the
+# three corners (scripts/fit_trim.tcl). The code is the one whose V(c) lies
+# nearest the target. A reading whose best code still misses the target by
+# more than 0.55 of a mean step is outside the trim range. The margin over
+# half a step covers the uneven steps, which reach 1.05 of the mean.
+#
+# The search runs as ngspice control lines, so a bench reads, trims and
+# reads again in one run and one mismatch sample. make trim runs the same
+# lines on a typed reading. ("gt" stands for ">", which a let line would
+# take as a redirection.)
 
 source [file join [file dirname [info script]] trim_table.tcl]
 
 namespace eval trim {}
 
-# ngspice control lines that turn the vector v16 (V) into trim_code. A
-# prediction more than one step outside the table ends the run with an error.
+# ngspice control lines that turn the vector v16 (V) into trim_code and
+# trim_vpred (V). Out of range they echo an ERROR line and set trim_refused.
 # The table goes in as its positive voltages: compose reads "-0.1 -0.2" as
 # one subtraction, so a list of negative offsets would lose its length.
 proc trim::search_lines {} {
     variable target
     variable table
-    set volts {}
-    foreach value $table {
-        lappend volts [format %.7g $value]
-    }
+    variable scale_a
+    variable scale_b
+    set volts [lmap value $table {format %.7g $value}]
     set middle [format %.7g [lindex $table 16]]
-    set step [expr {([lindex $table 31] - [lindex $table 0]) / 31.0}]
+    set span [expr {[lindex $table 31] - [lindex $table 0]}]
     return [join [list \
         "compose trim_table values $volts" \
-        "let trim_error = abs(v16 - $middle + trim_table - $target)" \
+        "let trim_scale = $scale_a + $scale_b*(v16/$middle - 1)" \
+        "let trim_pred = v16 + trim_scale*(trim_table - $middle)" \
+        "let trim_error = abs(trim_pred - $target)" \
         "let trim_code = 0" \
         "let trim_index = 1" \
         "while trim_index < 32" \
@@ -33,9 +46,11 @@ proc trim::search_lines {} {
         "  end" \
         "  let trim_index = trim_index + 1" \
         "end" \
-        "let trim_miss = trim_error\[trim_code\]" \
-        "if trim_miss > [format %.6g [expr {abs($step)}]]" \
+        "let trim_vpred = trim_pred\[trim_code\]" \
+        "let trim_limit = 0.55*abs(trim_scale*[format %.7g $span])/31" \
+        "let trim_refused = trim_error\[trim_code\] gt trim_limit" \
+        "if trim_refused" \
         "  echo \"ERROR: reading \$&v16 V at code 16 is outside the trim range\"" \
         "end" \
-        "print trim_code"] \n]
+        "print trim_code trim_vpred trim_refused"] \n]
 }

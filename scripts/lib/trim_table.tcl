@@ -7,6 +7,8 @@
 
 namespace eval trim {
     variable target 1.196306
+    variable scale_a 1.0
+    variable scale_b 0.0
     variable table {
         1.13472 1.13839 1.14206 1.14574 1.14942 1.15311 1.15681 1.16053
         1.16424 1.16797 1.17171 1.17547 1.17923 1.183 1.18679 1.19059
