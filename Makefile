@@ -9,12 +9,13 @@ SEED    ?= 7
 COUNT   ?= 40
 WORKERS ?= 8
 
-.PHONY: help corners test runs trim-fit mc trim layout layout-clean model-check
+.PHONY: help corners test runs crossings trim-fit mc trim layout layout-clean model-check
 
 help:
 	@echo "make corners CORNER=tt VDD=3.3 VIEW=sch   temperature sweep of VREF, box TC and IDD"
-	@echo "make test                                 Tcl tests, then signoff run"
-	@echo "make runs                                 recorded schematic runs into runs/schematic/"
+	@echo "make test                                 Tcl tests, the core layout, then signoff run on both configurations"
+	@echo "make runs                                 recorded bench runs into runs/record/"
+	@echo "make crossings                            shortest benches at the crossings into runs/crossings/"
 	@echo "make mc CORNER=ss VDD=2.5 SEED=7          mismatch set of 40, trimmed, spread and box TC"
 	@echo "make trim VREF25=1.2134                   trim code from one reading at 25 C"
 	@echo "make trim-fit                             code table, target and step fit into scripts/lib/trim_table.tcl"
@@ -28,17 +29,24 @@ corners: export VIEW   := $(VIEW)
 corners:
 	@tclsh scripts/corners.tcl "$$CORNER" "$$VDD" "$$VIEW"
 
-# Both steps run and the pending list is printed whatever they return.
+# Every step runs, and the pending list is printed, whatever each returns.
+# The core's GDS is built from its script before either sign-off.
 test:
 	@status=0; \
 	tclsh tests/run.tcl || status=1; \
+	$(MAKE) -s layout || status=1; \
+	signoff run signoff/fennel_core.toml || status=1; \
 	signoff run signoff/fennel_ref.toml || status=1; \
 	cat signoff/pending; \
 	exit $$status
 
-# The project's recorded runs of the schematic, one bench a file.
+# The project's recorded runs, one bench a file: runs/record/ at the sign-off
+# corners, runs/crossings/ at the corners between them.
 runs:
-	@bash scripts/record_runs.sh
+	@bash scripts/record_runs.sh runs
+
+crossings:
+	@bash scripts/record_runs.sh crossings
 
 # Mismatch set and trim. Arguments reach the scripts through the
 # environment, never the shell line.

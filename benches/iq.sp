@@ -10,7 +10,7 @@ RSUPD  vddd_s  VDDD  10
 
 * current taken from a transient, never from an operating point
 .option method=gear
-.tran 50n 150u
+.tran 200n 150u
 .meas tran idd_a avg i(VSUP) from=130u to=150u
 .meas tran idd_ua param='-idd_a*1e6'
 .end

@@ -11,7 +11,7 @@ RSUPD  vddd_s  VDDD  10
 
 .option method=gear
 .control
-tran 50n 300u
+tran 200n 300u
 meas tran vlow avg v(VREF) from=130u to=150u
 meas tran vhigh avg v(VREF) from=280u to=300u
 

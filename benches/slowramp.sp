@@ -16,6 +16,7 @@ RSUPD  vddd_s  VDDD  10
 .control
 tran 100n 1.5m
 meas tran vref_ramp_v avg v(VREF) from=1.15m to=1.2m
+meas tran peak_ramp_v max v(VREF) from=0 to=1.2m
 meas tran vref_sag_v avg v(VREF) from=1.25m to=1.3m
 meas tran vref_restart_v avg v(VREF) from=1.45m to=1.5m
 .endc

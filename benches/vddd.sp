@@ -39,18 +39,18 @@ tran 200n 150u
 meas tran vref_vddd0 avg v(VREF) from=130u to=150u
 set vref_vddd0 = "$&vref_vddd0"
 
-* VDDD and code 5 rising 40 us after VDD, so the shifters first rest at
-* code 16 and then step; VDDD then lost at 200 us, and the code is held
+* VDDD and code 5 rising 80 us after VDD, so the shifters first rest at
+* code 16 and then step; VDDD then lost at 250 us, and the code is held
 alterparam vddd_on = 1
-alterparam tdelay = 40u
-alterparam tlost = 200u
+alterparam tdelay = 80u
+alterparam tlost = 250u
 reset
-tran 50n 330u
-meas tran vrest avg v(VREF) from=30u to=40u
-meas tran v5 avg v(VREF) from=180u to=200u
-meas tran vmax max v(VREF) from=40u to=200u
-meas tran vmin min v(VREF) from=40u to=200u
-meas tran vheld avg v(VREF) from=310u to=330u
+tran 50n 380u
+meas tran vrest avg v(VREF) from=70u to=80u
+meas tran v5 avg v(VREF) from=230u to=250u
+meas tran vmax max v(VREF) from=80u to=250u
+meas tran vmin min v(VREF) from=80u to=250u
+meas tran vheld avg v(VREF) from=360u to=380u
 
 * a reference that never started must not pass as a small difference
 let v16 = $v16

@@ -10,6 +10,6 @@ VSUPD  vddd_s  0  PWL(0 0 {tramp} {vddd})
 RSUPD  vddd_s  VDDD  10
 
 .option method=gear
-.tran 50n 150u
+.tran 200n 150u
 .meas tran vref_v avg v(VREF) from=130u to=150u
 .end

@@ -71,14 +71,18 @@ dip) VREF ran away, up to 1.95 V or down to 0.04 V.
 
 The output stage is changed so that nothing feeds VREF with a current
 that grows with VREF faster than the load takes it. The amplifier
-drives a PMOS pull-up between VDD and VREF, and the sink at VREF is an
-NMOS copy of I_Z, which rises with VREF and so steadies the node. The
-first stage is a PMOS-input stage whose output is referred to VDD (a
-symmetric current-mirror OTA or a folded cascode), so the pull-up's gate
-follows VDD and the stage adds supply rejection. The pull-up is a common
-source stage, inverting, so Miller compensation from VREF to the first
-stage's output still applies. The sink carries at least 5 uA so that the
-output pole stays above the unity-gain frequency at 125 C.
+drives a PMOS pull-up (MPU) between VDD and VREF, and the sink at VREF is
+a cascoded NMOS copy of the bias NB (6 uA), which rises with VREF and so
+steadies the node. The first stage is a PMOS pair (300/6 um each, weak
+inversion) into a folded cascode with degenerated sinks and a long PMOS
+mirror, so its output G is referred to VDD and the pull-up's gate follows
+the supply. The compensation capacitor runs from VREF into the source of
+the output-side cascode rather than to G, because a capacitor to G holds
+G to VREF at audio frequencies and puts the supply ripple across the
+pull-up's VSG. The pair's gate capacitance at the tap (about 3 pF behind
+130 kOhm of string) would make the tap's share of VREF fall with
+frequency until the feedback changes sign, so a feed-forward capacitor
+from VREF to the tap keeps that divider flat.
 
 3 Start-up
 ----------
@@ -89,26 +93,33 @@ conducts only from a VREF of about 0.9 V and the amplifier needs about
 1.9 V of VDD, so on a slow ramp at the slow corner the start-up released
 at a VDD of 1.56 V and the loop fell back to the zero state.
 
-The start-up now releases on two conditions together. The core must
-carry current, sensed from a copy of node A's current or a device that
-conducts only once branch A does, and VDD must have the headroom that
-the amplifier's tail and the pull-up need. Until both hold, the start-up
-keeps injecting. Every HBT stays diode-connected, so the sense is made
-with MOS devices. After the release the start-up draws and injects at
-most 10 nA at the fast corner and 125 C. The peak VREF during the start
+The start-up now releases its node X only when three series devices
+conduct: an NMOS at node A (Q1 conducts), the VREF detector, and a
+replica of the amplifier's tail and input device at node A's voltage,
+whose current needs the VDD headroom of the input stage. Every HBT stays
+diode-connected, so the sense is made with MOS devices. While X is high
+the start-up kicks the bias line PB, steals Q3's current until Q1
+conducts (so R_nl cannot lift the tap above node A at a low VREF), and
+holds the pull-up's gate on a diode that carries a current set by a
+resistor from VDD. The pull-up then mirrors a bounded current (8 to
+15 uA from 2.5 to 3.6 V) instead of running open while the amplifier has
+no bias. After the release a latch cuts the strong pull-up of X, and the
+start-up draws and injects at most 10 nA. The peak VREF during the start
 must stay at or below 1.26 V on ramps of 1 us, 10 us and 1 ms at every
-corner.
+corner (project rows ``peak_fast_ramp`` and ``peak_slow_ramp``).
 
 4 V-to-I and the copies of I_Z
 ------------------------------
 
 I_Z = VREF/R_Z is made by forcing VREF across R_Z. At 2.5 V and -40 C
 with ss devices, the first V-to-I's follower MF was in triode, so I_Z and
-every copy followed VDD and PSRR at 1 kHz fell to 42.7 dB. The V-to-I
-keeps its devices in saturation down to 2.5 V at the slow corner, and the
-copies that feed the core (Q3's current) and the output sink are
-cascoded or long enough that a change of VDD from 2.5 to 3.6 V moves Q3's
-current by less than 0.5 %.
+every copy followed VDD and PSRR at 1 kHz fell to 42.7 dB. The master MZ
+now runs near weak inversion (8/4 um at 1 uA), which lifts PB, and MD
+and MF are long (40/8 um), so MF keeps its saturation there. The NMOS
+bias NB is a degenerated master, and every NB copy drops the same 0.25 V
+across its own rppd, so the resistor ratio sets the currents. Q3's copy
+(two I_Z units) and the output sink are cascoded, so a change of VDD from
+2.5 to 3.6 V moves Q3's current by well under 0.5 %.
 
 5 Trim procedure
 ----------------
@@ -116,8 +127,12 @@ current by less than 0.5 %.
 The trim is one reading of VREF at code 16 and 25 C. The first procedure
 added the typical code table, in volts, to the reading. A sample's steps
 scale with its own PTAT part, so far codes missed. The procedure now
-predicts VREF at each code as the reading times the typical table's ratio
-to code 16, with a correction fitted from make mc runs at the three
-corners at seeds that the sign-off never uses. The fit is a generated
-file, committed with its generator and its make target, and make trim,
-make mc and the trim and tc benches use the same Tcl procedure.
+predicts VREF at each code from the reading, with the typical table's
+steps scaled by a + b (V16/T16 - 1), where the codes below 16 and those
+above take their own a and b. The two halves of the segment scale
+differently with a sample, by about 2 %, so one scale left 0.14 % of
+prediction error at the end codes and two leave 0.09 %. The scales are
+fitted from runs at the three corners at seeds 1001 to 1016, which the
+sign-off never uses (``make trim-fit``). The fit is a generated file,
+committed with its generator, and make trim, make mc and the trim and tc
+benches run the same search.

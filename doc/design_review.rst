@@ -201,7 +201,154 @@ The cases of the second review are listed in the following table.
      - ``benches/vddd.sp`` with VDDD at 0 V requires the code-16 VREF;
        project row ``vddd_absent``; ``vddd-typ.txt``.
 
-5 Not checked yet
+5 Review of the first cut
+-------------------------
+
+The first cut was reviewed from its netlists, runs and waveforms. Each
+finding is listed in the following table with its severity, the fix and
+the run that covers it. Runs named ``runs/record/`` come from ``make runs``
+(``scripts/record_runs.sh``), nominal sample, with the core extracted; runs
+under ``runs/mc/`` come from ``make mc``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 46
+
+   * - ID
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - C1
+     - high
+     - Q1, Q2 and Q3 as 8, 96 and 8 unit instances; branch A at eight
+       times branch B's current (dVBE about 122 mV, gain from dVBE to VREF
+       about 7.6); a first stage sized for 0.25 mV of offset
+       (doc/architecture.rst, sections 1 and 2).
+     - {C1}
+   * - C2
+     - high
+     - The amplifier drives a PMOS pull-up; the sink at VREF is a
+       cascoded NMOS copy of I_Z, which rises with VREF and steadies the
+       node (doc/architecture.rst, section 2).
+     - {C2}
+   * - C3
+     - high
+     - The start-up releases only when the core carries current and VDD
+       has the amplifier's headroom (doc/architecture.rst, section 3).
+     - {C3}
+   * - C4
+     - medium
+     - Folded-cascode first stage with a 1800 um2 pair and degenerated,
+       long mirrors, for under 0.25 mV of input offset (one sigma).
+     - {C4}
+   * - C5
+     - medium
+     - The trim predicts each code from the reading with a step scale
+       fitted to mismatch runs at the three corners, at seeds 1001 to 1016
+       that the sign-off never uses (``make trim-fit``,
+       ``scripts/fit_trim.tcl``). make trim, make mc and the trim and tc
+       benches run the same ``trim::search_lines``.
+     - {C5}
+   * - C6
+     - medium
+     - V-to-I kept in saturation at 2.5 V and -40 C; Q3's copy and the
+       output sink cascoded.
+     - {C6}
+   * - C7
+     - low
+     - Trim range held by project rows ``trim_range_low`` (code 0 at
+       least 3 % below code 16) and ``trim_range_high`` (code 31 at least
+       3 % above) at every corner, from ``benches/range.sp``, which flips
+       every shifter once.
+     - {C7}
+   * - C8
+     - low
+     - The README and the datasheet state that each shifter holds its last
+       code when VDDD is lost. ``benches/vddd.sp`` loads code 5 while VDDD
+       rises 40 us late and then drops VDDD.
+     - Project rows ``vddd_rest`` (VREF before VDDD arrives, from the
+       code-16 value), ``vddd_late`` (excursion outside the band from code
+       16 to code 5, in steps) and ``vddd_lost_hold`` (VREF after VDDD is
+       lost, from the code-5 value), every corner. {C8}
+   * - C9
+     - low
+     - The README's results table gives each figure over corners and
+       samples, with met or missed, its run and its view.
+     - README section 2.
+   * - C10
+     - low
+     - make corners runs its twelve points in parallel, one folder and one
+       process a point, with a line as each ends, and 200 us transients at
+       200 ns steps.
+     - {C10}
+   * - C11
+     - low
+     - The tc bench copies the voltage across R_nl onto a chain of its
+       units and prints R_nl's current over I_Z at -40 and 125 C.
+     - Project row ``rnl_current`` (at most 10 %) at every corner. {C11}
+   * - C12
+     - low
+     - Benches (decks and Tcl command benches) in ``benches/``, the user's
+       commands in ``scripts/``, shared procedures in ``scripts/lib/`` and
+       generators in ``scripts/gen/``. The trim generator stays in Python.
+     - Tree as committed.
+
+6 Review of the changed plan
+----------------------------
+
+The changes of doc/architecture.rst were read against the specification
+by a reviewer who had only those two documents, with numbers worked from
+the plan's own equations and no simulation. Each finding is listed in the
+following table with what the runs showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 46
+
+   * - ID
+     - Severity
+     - Finding and fix
+     - Test or run, and what it showed
+   * - A1
+     - high
+     - A VBE gain of 1 + R1/R2 = 1.19 would put the zero-slope point near
+       1.35 V, outside the trim range. Fix proposed: drop R2. Not made,
+       because the kit's HBT model does not follow the textbook VBE(T)
+       that the estimate assumed.
+     - {A1}
+   * - A2
+     - high
+     - The pair's gate capacitance at the tap (about 3 pF through
+       130 kOhm of string) makes the tap's share of VREF fall with
+       frequency, so the feedback changes sign near 1 MHz. Fix: CFF from
+       VREF to the tap (cap_cmim 18 x 18 um) keeps the divider flat.
+     - {A2}
+   * - A3
+     - medium
+     - A large Miller capacitor holds the pull-up's gate to VREF during a
+       fast ramp, so VREF follows VDD up. Fix: the start-up holds the
+       pull-up gate at VDD until release.
+     - {A3}
+   * - A4
+     - medium
+     - 10 nA injected at the top of the string moves VREF by 8.7 mV at
+       125 C; the limit must name the node. Fix: the start-up injects
+       into the bias and gate lines only, and its current after release
+       is held by ``startup_inject`` (at most 10 nA).
+     - {A4}
+   * - A5
+     - low
+     - Code 0 at +5.3 % and code 31 at -4.5 % of code 16, from the
+       plan's step sizes.
+     - {A5}
+   * - A6
+     - low
+     - An NMOS follower in the V-to-I has about 0.2 V left at 2.5 V, ss,
+       -40 C. Fix: follower and master sized for weak inversion, and the
+       copies cascoded.
+     - {A6}
+
+7 Not checked yet
 -----------------
 
 Two points of the review are open, and one finding of the runs has no

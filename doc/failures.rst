@@ -260,10 +260,11 @@ Q3, 7.7 mV for the input pair M1/M2, 4.3 mV for the twelve Q2 units and
 1.8 mV for all other MOS; the rppd resistors gave 0.9 mV, and all
 devices together 37 mV. Eight seeds give these to about 25 %.
 
-*Fix:* not made yet; the rows stay in signoff/pending. Q1 and Q3 need
-several separate units each (Q2 scaled to keep 1:12), which lowers the
-current density, so the PTAT gain and R_nl must be set again, and the
-mirror M3/M4 needs more area and less gm against the pair.
+*Fix:* Q1, Q2 and Q3 became 8, 96 and 8 unit instances, and branch A
+runs at eight times branch B's current, so dVBE is about 122 mV and the
+gain from a dVBE error to VREF fell from about 10.6 to 7.6. The unit
+counts, PTAT gain and R_nl were set again (section 16), and the first
+stage became a folded cascode sized for offset (doc/architecture.rst).
 
 15 PSRR at 1 kHz low at the slow corner
 ---------------------------------------
@@ -280,3 +281,111 @@ corner and Z at VREF, so at 2.5 V the copy of I_Z follows VDD.
 *Fix:* not made yet; the row stays in signoff/pending. MF needs headroom
 at 2.5 V and -40 C: a master and copies in weak inversion, which lifts PB,
 or a V-to-I that holds R_Z at less than VREF.
+
+16 Core unit counts set from a study with an ideal amplifier
+------------------------------------------------------------
+
+*Seen:* with the new unit counts and the first cut's R_nl of 8 units, a
+scratch DC study of the core (the core and trim string with an ideal
+amplifier and an ideal copy of I_Z into Q3, not kept) gave a bow of
+9.3 ppm/C, against 5.0 ppm/C with R_nl removed. The quadratic term of
+VREF(T) had turned from -0.12 to +0.20 uV/C2.
+
+*Cause:* at the lower current density of eight Q3 units, Q3's node sits
+about 25 mV below the top of the segment, so R_nl draws current from the
+string instead of feeding it, and 8 units weighted that term some four
+times too strongly.
+
+*Fix:* R_nl of 35 units, where the quadratic term crosses zero, and R1
+and R2 of 1.5 and 8 units with an upper string of 15 for zero slope near
+1.21 V. The same study gave 6.8 mV sigma of VREF over 24 seeds of HBT and
+resistor mismatch, against 36 mV for the first cut's core. The DC sweep of
+that study converged to the zero state when started at -40 C, so it
+sweeps outward from 25 C, each point from the last.
+
+17 Trim refusal wrote a file named trim_limit
+---------------------------------------------
+
+*Seen:* the first trim search refused every reading and left a file
+named ``trim_limit`` in the run folder.
+
+*Cause:* ``let trim_refused = trim_error[trim_code] > trim_limit`` is an
+output redirection in ngspice's control language, as section 10's glitch
+line already met.
+
+*Fix:* the comparison is written with ``gt``; a test in
+tests/test_trim.tcl fails on a ``>`` in any let line of the search.
+
+18 Wire-load estimates refused by LVS
+-------------------------------------
+
+*Seen:* ``signoff run signoff/fennel_core.toml`` failed LVS with "the
+schematic holds ideal elements": the five CW_* capacitors of the core.
+
+*Cause:* the estimated wire loads of the schematic are ideal capacitors,
+which no layout can match. The extraction gives the real loads, larger
+on VB (167 fF against 30 fF) and smaller on VC (19 fF against 40 fF).
+
+*Fix:* the core's generator no longer writes them, and the macro's
+configuration gives fennel_core its layout key, so every macro bench
+simulates the extracted core.
+
+19 PSRR equal to the loop gain with Miller compensation to G
+-------------------------------------------------------------
+
+*Seen:* with the new output stage and its compensation capacitor from
+VREF to G, the psrr bench gave 53.75 dB at 1 kHz at typ, no more than the
+loop gain there.
+
+*Cause:* at audio frequencies the capacitor holds G to VREF, not to VDD,
+so supply ripple appears whole across the pull-up's VSG and only the
+loop gain rejects it.
+
+*Fix:* the capacitor feeds the source of the output-side cascode (f2),
+which leaves G free to follow VDD.
+
+20 VREF ran to 2.84 V at 125 C with the start-up stuck
+------------------------------------------------------
+
+*Seen:* in the loop bench's settling run at 125 C, code 0, VREF rose to
+2.84 V with X held high.
+
+*Cause:* the start-up's pull-down of G was an undegenerated copy of NB,
+whose current grew with I_Z and beat the amplifier, so nothing brought G
+back.
+
+*Fix:* the pull-down of G was removed; while X is high G is held on a
+diode with a resistor-set current (section 22).
+
+21 False balance of the core near VREF 0.61 V
+----------------------------------------------
+
+*Seen:* the psrr bench's seeded operating point landed on VREF 0.61 V at
+typ with VA = VTAP = 0.514 V, at about a tenth of the core current and X
+latched low.
+
+*Cause:* with R_nl drawing from the string and Q3 biased from VREF, the
+Kuijk loop balances at a second low-current point. Node A alone cannot
+tell it from the running state at 125 C, where VA is 0.51 V as well.
+
+*Fix:* the release also needs the VREF detector (MSP against MCL, MS3 in
+series). The operating point of an AC bench is still seeded from a
+settled transient and checked against it.
+
+22 Start-up overshoot to 3.06 V after the release
+-------------------------------------------------
+
+*Seen:* the peak deck (benches/peak.sp) read 3.06 V at typ on both the
+1 us and the 10 us ramp, with VREF settling to 1.2086 V.
+
+*Cause:* the kick holds PB low while X is high, NB climbs to about 1.5 V
+against 1.07 V running, and the fold sinks and the output sink then run
+far above their share. At the release the tap sits 0.18 V below node A,
+so the amplifier pulls G down at its full slew and the pull-up, whose
+current is steep in G, drives VREF up until the loop recovers.
+
+*Fix, in part:* G is held on a diode with a resistor-set current while X
+is high, so the pull-up cannot run open before the release, and the steal
+of Q3's current ends once Q1 conducts. The peak fell to 2.42 V; three
+recorded attempts (runs/attempts/peak_fast_ramp-*.txt) did not bring it
+under 1.26 V, and the rows stay in signoff/pending.

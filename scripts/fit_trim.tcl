@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------------
 # fit_trim.tcl  Code table, trim target and step-scale fit
 # ----------------------------------------------------------------------------
-# usage: tclsh scripts/fit_trim.tcl [WORKERS]
+# usage: tclsh scripts/fit_trim.tcl [WORKERS] [refit]
 #
 # Writes scripts/lib/trim_table.tcl. The runs go to build/trim-fit/, one
-# folder a job, at most WORKERS (default 8) ngspice runs at a time.
+# folder a job, at most WORKERS (default 8) ngspice runs at a time. With
+# refit, the fit is made again from the runs already in build/trim-fit/.
 
 source [file join [file dirname [file normalize [info script]]] lib sample.tcl]
 
@@ -14,6 +15,7 @@ set fit_corners {tt 3.3 ss 2.5 ff 3.6}
 set slope_codes {12 14 16 18 20}
 
 set workers [expr {$argc > 0 ? [lindex $argv 0] : 8}]
+set refit [expr {[lindex $argv 1] eq "refit"}]
 if {![string is integer -strict $workers] || $workers < 1} {
     puts stderr "fit_trim: WORKERS '$workers' is not a positive whole number"
     exit 2
@@ -27,7 +29,11 @@ set worker_script [file join $root scripts lib sample.tcl]
 # ----------------------------------------------------------------------------
 set jobs {}
 proc job {name spec} {
-    global base jobs worker_script
+    global base jobs worker_script refit
+    if {$refit} {
+        lappend jobs [list $name {}]
+        return
+    }
     set folder [sample::folder [file join $base $name]]
     bench::write_file [file join $folder job.tcl] $spec
     lappend jobs [list $name [list [info nameofexecutable] $worker_script $folder]]
@@ -53,9 +59,13 @@ foreach {corner vdd} $fit_corners {
     }
 }
 
-puts "fit_trim: [llength $jobs] runs, $workers at a time, in $base"
 set started [clock seconds]
-set results [sample::pool $jobs $workers]
+if {$refit} {
+    set results [dict create {*}[concat {*}[lmap job $jobs {list [lindex $job 0] {0 {}}}]]]
+} else {
+    puts "fit_trim: [llength $jobs] runs, $workers at a time, in $base"
+    set results [sample::pool $jobs $workers]
+}
 set failed {}
 dict for {name outcome} $results {
     if {[lindex $outcome 0] != 0} {
@@ -115,39 +125,53 @@ set fraction [expr {$zero - $below}]
 set target [expr {[lindex $table $below] + $fraction * ([lindex $table [expr {min($below + 1, 31)}]] - [lindex $table $below])}]
 
 # ----------------------------------------------------------------------------
-# Step scale against the reading
+# Step scales against the reading
 # ----------------------------------------------------------------------------
-# k = (V31 - V0)/(T31 - T0) of each sample, fitted as a + b (V16/T16 - 1)
+# Each half of the code range scales on its own: k = (V0 - V16)/(T0 - T16)
+# below code 16 and (V31 - V16)/(T31 - T16) above, each fitted as
+# a + b (V16/T16 - 1) by least squares.
+proc line_fit {points} {
+    set count [llength $points]
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach point $points {
+        lassign $point x y
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set b [expr {($count * $sxy - $sx * $sy) / ($count * $sxx - $sx * $sx)}]
+    list [expr {($sy - $b * $sx) / $count}] $b
+}
+
 set middle [lindex $table 16]
-set span [expr {[lindex $table 31] - [lindex $table 0]}]
-set points {}
+set samples {}
 foreach {corner vdd} $fit_corners {
     foreach seed $fit_seeds {
         set values [result mc_${corner}_$seed]
-        set v16 [dict get $values vref_c16]
-        set v0  [dict get $values vref_c0]
-        set v31 [dict get $values vref_c31]
-        lappend points [list [expr {$v16 / $middle - 1}] [expr {($v31 - $v0) / $span}] $v16 $v0 $v31]
+        lappend samples [list [dict get $values vref_c16] [dict get $values vref_c0] [dict get $values vref_c31]]
     }
 }
-set count [llength $points]
-set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
-foreach point $points {
-    lassign $point x y
-    set sx [expr {$sx + $x}]
-    set sy [expr {$sy + $y}]
-    set sxx [expr {$sxx + $x * $x}]
-    set sxy [expr {$sxy + $x * $y}]
+set count [llength $samples]
+foreach {half code column} {low 0 1 high 31 2} {
+    set points [lmap sample $samples {
+        set v16 [lindex $sample 0]
+        list [expr {$v16 / $middle - 1}] \
+            [expr {([lindex $sample $column] - $v16) / ([lindex $table $code] - $middle)}]
+    }]
+    set scale_$half [line_fit $points]
 }
-set scale_b [expr {($count * $sxy - $sx * $sy) / ($count * $sxx - $sx * $sx)}]
-set scale_a [expr {($sy - $scale_b * $sx) / $count}]
 
 # prediction error at the end codes, in % of the reading there
 set worst 0.0
-foreach point $points {
-    lassign $point x y v16 v0 v31
-    set k [expr {$scale_a + $scale_b * $x}]
-    foreach code {0 31} measured [list $v0 $v31] {
+foreach sample $samples {
+    lassign $sample v16 v0 v31
+    foreach code {0 31} measured [list $v0 $v31] half {low high} {
+        lassign [set scale_$half] a b
+        set k [expr {$a + $b * ($v16 / $middle - 1)}]
         set predicted [expr {$v16 + $k * ([lindex $table $code] - $middle)}]
         set worst [expr {max($worst, abs($predicted / $measured - 1) * 100)}]
     }
@@ -164,13 +188,13 @@ set lines [list \
     "# Table: typical corner, nominal sample, 3.3 V, 25 C. Target: the table at" \
     "# code [format %.2f $zero], where V(125 C) - V(-40 C) crosses zero between codes" \
     "# [lmap c $slope_codes {set c}] ([join [lmap e $ends {format %.3f [expr {$e * 1e3}]}] {, }] mV)." \
-    "# Step scale: $count samples (seeds [lindex $fit_seeds 0] to [lindex $fit_seeds end] at tt 3.3 V, ss 2.5 V" \
+    "# Step scales: $count samples (seeds [lindex $fit_seeds 0] to [lindex $fit_seeds end] at tt 3.3 V, ss 2.5 V" \
     "# and ff 3.6 V); worst prediction error at codes 0 and 31 [format %.3f $worst] %." \
     "" \
     "namespace eval trim {" \
     "    variable target  [format %.6f $target]" \
-    "    variable scale_a [format %.5f $scale_a]" \
-    "    variable scale_b [format %.5f $scale_b]" \
+    "    variable scale_low  {[format "%.5f %.5f" {*}$scale_low]}" \
+    "    variable scale_high {[format "%.5f %.5f" {*}$scale_high]}" \
     "    variable table {"]
 for {set code 0} {$code < 32} {incr code 8} {
     lappend lines "        [lmap v [lrange $table $code [expr {$code + 7}]] {format %.6f $v}]"
@@ -178,5 +202,5 @@ for {set code 0} {$code < 32} {incr code 8} {
 lappend lines "    }" "}"
 deck::write [file join $root scripts lib trim_table.tcl] [join $lines \n]
 
-puts [format "trim target %.6f V at code %.2f; step scale %.4f + %.4f (V16/T16 - 1); worst end-code error %.3f %%; %d s" \
-    $target $zero $scale_a $scale_b $worst [expr {[clock seconds] - $started}]]
+puts [format "trim target %.6f V at code %.2f; step scales %.4f + %.4f and %.4f + %.4f (V16/T16 - 1); worst end-code error %.3f %%; %d s" \
+    $target $zero {*}$scale_low {*}$scale_high $worst [expr {[clock seconds] - $started}]]

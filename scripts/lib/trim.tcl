@@ -6,8 +6,10 @@
 #   V(c) = V16 + k (T(c) - T(16)),   k = a + b (V16/T(16) - 1)
 #
 # where T is the typical code table and k scales the steps with the
-# sample's own PTAT part. a and b are fitted from mismatch runs at the
-# three corners (scripts/fit_trim.tcl). The code is the one whose V(c) lies
+# sample's own PTAT part. The codes below 16 and those above take their
+# own a and b, fitted from mismatch runs at the three corners
+# (scripts/fit_trim.tcl), because the two halves of the segment scale
+# differently with the sample. The code is the one whose V(c) lies
 # nearest the target. A reading whose best code still misses the target by
 # more than 0.55 of a mean step is outside the trim range. The margin over
 # half a step covers the uneven steps, which reach 1.05 of the mean.
@@ -28,14 +30,18 @@ namespace eval trim {}
 proc trim::search_lines {} {
     variable target
     variable table
-    variable scale_a
-    variable scale_b
+    variable scale_low
+    variable scale_high
     set volts [lmap value $table {format %.7g $value}]
     set middle [format %.7g [lindex $table 16]]
     set span [expr {[lindex $table 31] - [lindex $table 0]}]
+    lassign $scale_low low_a low_b
+    lassign $scale_high high_a high_b
     return [join [list \
         "compose trim_table values $volts" \
-        "let trim_scale = $scale_a + $scale_b*(v16/$middle - 1)" \
+        "let trim_low = $low_a + $low_b*(v16/$middle - 1)" \
+        "let trim_high = $high_a + $high_b*(v16/$middle - 1)" \
+        "let trim_scale = trim_low*(trim_table lt $middle) + trim_high*(trim_table ge $middle)" \
         "let trim_pred = v16 + trim_scale*(trim_table - $middle)" \
         "let trim_error = abs(trim_pred - $target)" \
         "let trim_code = 0" \
@@ -47,7 +53,7 @@ proc trim::search_lines {} {
         "  let trim_index = trim_index + 1" \
         "end" \
         "let trim_vpred = trim_pred\[trim_code\]" \
-        "let trim_limit = 0.55*abs(trim_scale*[format %.7g $span])/31" \
+        "let trim_limit = 0.55*abs(trim_scale\[trim_code\]*[format %.7g $span])/31" \
         "let trim_refused = trim_error\[trim_code\] gt trim_limit" \
         "if trim_refused" \
         "  echo \"ERROR: reading \$&v16 V at code 16 is outside the trim range\"" \
