@@ -9,13 +9,14 @@ SEED    ?= 7
 COUNT   ?= 40
 WORKERS ?= 8
 
-.PHONY: help corners test runs crossings trim-fit mc trim layout layout-clean model-check
+.PHONY: help corners test runs crossings mc-record trim-fit mc trim layout layout-clean model-check
 
 help:
 	@echo "make corners CORNER=tt VDD=3.3 VIEW=sch   temperature sweep of VREF, box TC and IDD"
 	@echo "make test                                 Tcl tests, the core layout, then signoff run on both configurations"
 	@echo "make runs                                 recorded bench runs into runs/record/"
 	@echo "make crossings                            shortest benches at the crossings into runs/crossings/"
+	@echo "make mc-record                            make mc at every corner and the 40-sample sets into runs/mc/"
 	@echo "make mc CORNER=ss VDD=2.5 SEED=7          mismatch set of 40, trimmed, spread and box TC"
 	@echo "make trim VREF25=1.2134                   trim code from one reading at 25 C"
 	@echo "make trim-fit                             code table, target and step fit into scripts/lib/trim_table.tcl"
@@ -47,6 +48,11 @@ runs:
 
 crossings:
 	@bash scripts/record_runs.sh crossings
+
+# make mc at the three corners and the slow corner at 2.5 V, and the
+# 40-sample offset and slow-ramp sets, into runs/mc/
+mc-record:
+	@bash scripts/record_runs.sh mc
 
 # Mismatch set and trim. Arguments reach the scripts through the
 # environment, never the shell line.

@@ -3,10 +3,10 @@
 # ----------------------------------------------------------------------------
 # Each loop is broken by a Tian probe (a 0 V source and a current source at
 # one node) in a copy of fennel_ea. The main loop is cut between the output
-# stage drains and VREF, and the V-to-I between the I_Z master and the gates
-# of its copies. Each cut opens every path of its loop, including the local
-# positive loop through the I_Z-biased pull-up, so the open loop has no right
-# half-plane pole and the Bode margin holds.
+# stage drains (pull-up and sink cascode) and VREF, and the V-to-I between the
+# I_Z master and the gates of its copies. Each cut opens every path of its
+# loop, the Miller loop and the sink's path through I_Z included, so the open
+# loop has no right half-plane pole and the Bode margin holds.
 #
 # The tap's share of the feedback falls with the code, so the loop runs at
 # codes 0, 16 and 31 (design review O3). Each code prints its margins and
@@ -37,12 +37,13 @@ set probes {
     "IPVI 0 pb_loop DC 0 AC {izvi}"
 }
 set edits {
-    {XMPU 1 out_loop} {XMPD 1 out_loop}
-    {XMPU 2 pb_loop} {XMDP 2 pb_loop} {XMT 2 pb_loop} {XMQ3 2 pb_loop}
+    {XMPU 1 out_loop} {XMSKC 1 out_loop}
+    {XMDP 2 pb_loop} {XMT 2 pb_loop} {XMQ3 2 pb_loop} {XMNBP 2 pb_loop}
 }
 set cells [file join $folder cells_probed.spice]
 set probed [bench::edited_cells fennel_ea $edits $probes]
-bench::write_file $cells ".param vzmain=0 izmain=0 vzvi=0 izvi=0\n$probed"
+# without the shorted dummies, whose HBTs stall the seeded operating point
+bench::write_file $cells ".param vzmain=0 izmain=0 vzvi=0 izvi=0\n[bench::without_shorted $probed]"
 
 # One loop at a time: voltage injection, then current injection.
 proc loop_runs {prefix vname iname} {
@@ -76,10 +77,15 @@ proc loop_at {code} {
     set expected [lindex $trim::table $code]
     set window [list [format %.4f [expr {$expected * 0.95}]] [format %.4f [expr {$expected * 1.05}]]]
     set settled [bench::settle loop_settle_$code $cells $code $vdd $window]
-    set deck [join [list [bench::preamble "loop gain, code $code" $cells $code] \
+    bench::seeded_run loop_ac_$code [list ac_deck $code] $settled
+}
+
+proc ac_deck {code op_lines} {
+    global cells vdd
+    join [list [bench::preamble "loop gain, code $code" $cells $code] \
         "VSUP VDD 0 DC $vdd" \
         "VSUPD VDDD 0 DC {vddd}" \
-        [bench::seeded_op $settled] \
+        $op_lines \
         [string map {v(main_a) v(xdut.xea.out_loop) v(main_b) v(VREF) vp_main v.xdut.xea.vpmain} \
             [loop_runs main vzmain izmain]] \
         "meas ac main_dc_db find db_main at=10" \
@@ -94,11 +100,7 @@ proc loop_at {code} {
         "  meas ac vi_pm_raw find ph_vi when db_vi=0 fall=1" \
         "end" \
         ".endc" \
-        ".end"] \n]
-
-    set values [bench::values [bench::run loop_ac_$code $deck]]
-    bench::same_state $values $settled
-    return $values
+        ".end"] \n
 }
 
 # ----------------------------------------------------------------------------

@@ -11,7 +11,7 @@ RSUPD  vddd_s  VDDD  10
 * start-up current left after settling: injected by the kick, clamp and
 * steal devices, and drawn by the pull-up, latch, replica, detector and
 * clamp branches
-.save v(VREF) @n.xdut.xsu.xmk.nsg13_hv_nmos[ids] @n.xdut.xsu.xmgs.nsg13_hv_pmos[ids]
+.save v(VREF) @n.xdut.xsu.xmkl.nsg13_hv_pmos[ids] @n.xdut.xsu.xmgs.nsg13_hv_pmos[ids]
 + @n.xdut.xsu.xmqs.nsg13_hv_nmos[ids]
 + @n.xdut.xsu.xmw1.nsg13_hv_pmos[ids] @n.xdut.xsu.xmwc1.nsg13_hv_pmos[ids]
 + @n.xdut.xsu.xmyp.nsg13_hv_pmos[ids] @n.xdut.xsu.xmrt1.nsg13_hv_pmos[ids]
@@ -24,7 +24,7 @@ tran 20n 200u
 wrdata startup.txt v(VREF)
 * the sums are measured whole, since a switch that is off carries an
 * exact zero, which a measure of its own would report as no value
-let inject = abs(@n.xdut.xsu.xmk.nsg13_hv_nmos[ids]) + abs(@n.xdut.xsu.xmgs.nsg13_hv_pmos[ids])
+let inject = abs(@n.xdut.xsu.xmkl.nsg13_hv_pmos[ids]) + abs(@n.xdut.xsu.xmgs.nsg13_hv_pmos[ids])
 + + abs(@n.xdut.xsu.xmqs.nsg13_hv_nmos[ids])
 let draw = abs(@n.xdut.xsu.xmw1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xsu.xmwc1.nsg13_hv_pmos[ids])
 + + abs(@n.xdut.xsu.xmyp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xsu.xmrt1.nsg13_hv_pmos[ids])

@@ -20,7 +20,10 @@ set vdd [bench::setting SIGNOFF_VDD]
 set corner [bench::setting SIGNOFF_CORNER]
 set folder [bench::folder]
 set header [bench::setting SIGNOFF_HEADER]
-set cells [bench::setting SIGNOFF_NETLIST]
+# both runs take the cells without the shorted dummies, whose HBTs stall
+# the seeded operating point
+set cells [file join $folder cells_without_dummies.spice]
+bench::write_file $cells [bench::without_shorted [bench::read_file [bench::setting SIGNOFF_NETLIST]]]
 file copy -force [file join [bench::setting SPICE_USERINIT_DIR] .spiceinit] $folder
 
 # A temperature as it stands in a figure's name: -40 becomes m40.
@@ -63,7 +66,7 @@ puts [format "bow_ppm = %.3f" [dict get $result bow_ppm]]
 # Typical corner: the same with R_nl left out
 # ----------------------------------------------------------------------------
 if {$corner eq "typ"} {
-    if {[catch {bench::without_instances fennel_core XRNL_*} copy]} {
+    if {[catch {bench::without_instances fennel_core XRNL_* [bench::read_file $cells]} copy]} {
         puts "note: the sweep without R_nl was not run ($copy)"
     } else {
         set plain [file join $folder without_rnl]

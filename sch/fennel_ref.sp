@@ -23,8 +23,8 @@ XLS4   CODE4  an4  an4    CODE4  cb4  c4   VDDD VDD VSS  fennel_ls
 * ----------------------------------------------------------------------------
 XTRIM  STOP SBOT VTAP c0 c1 c2 c3 c4 cb4 VDD VSS                  fennel_trim
 XCORE  VREF VA STOP SBOT IQ3 VSS                                  fennel_core
-XEA    VDD VSS VA VTAP VREF IQ3 PB NB G                           fennel_ea
-XSU    VDD VSS VA VREF PB NB G IQ3                                fennel_startup
+XEA    VDD VSS VA VTAP VREF IQ3 PB NB G GF                        fennel_ea
+XSU    VDD VSS VA VREF PB NB G IQ3 GF                             fennel_startup
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * fennel_startup.sp  Start-up for the core and the I_Z loop
 * ----------------------------------------------------------------------------
-* While X is high, MK pulls the I_Z gate line PB low, the pull-up gate G
+* While X is high, MKL kicks the V-to-I through GF, the pull-up gate G
 * is held on a bounded diode so VREF rises at a limited current, and MQS
 * sinks Q3's copy of I_Z. Q3's current would otherwise run up the string while Q1 and Q2 are
 * still off, lift the tap above node A and make the amplifier pull VREF down.
@@ -13,7 +13,7 @@
 * I_Z) and the replica stay on. CY holds Y low while VDD rises from zero or
 * after a brown-out.
 
-.subckt fennel_startup VDD VSS VA VREF PB NB G IQ3
+.subckt fennel_startup VDD VSS VA VREF PB NB G IQ3 GF
 
 * ----------------------------------------------------------------------------
 * Pull-up of X
@@ -52,7 +52,7 @@ XMRT3  rt_3  PB    rt_2  VDD  sg13_hv_pmos w=0.3u l=30u ng=1 as=0.1p ad=0.1p ps=
 XMRP   D     VA    rt_3  rt_3 sg13_hv_pmos w=0.5u l=6u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; pair density at 1.7 nA
 XMDN   D     D     VSS   VSS  sg13_hv_nmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMS2   xs_1  D     VSS   VSS  sg13_hv_nmos w=10u  l=1u  ng=1 as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  ; 330 times MDN
-XMS1   xs_2  VA    xs_1  VSS  sg13_hv_nmos w=4u   l=1u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; on once Q1 conducts
+XMS1   xs_2  VA    xs_1  VSS  sg13_hv_nmos w=20u  l=1u  ng=1 as=6.8p  ad=6.8p  ps=40.7u pd=40.7u  ; on once Q1 conducts, VA 0.45 V at 125 C
 
 * VREF detector: the core also balances with VA = VTAP near VREF 0.6 V at
 * a tenth of its current, where VA alone cannot tell. MSP conducts once
@@ -72,20 +72,31 @@ XMS3   X     V     xs_2  VSS  sg13_hv_nmos w=4u   l=1u  ng=1 as=1.36p ad=1.36p p
 * ----------------------------------------------------------------------------
 * Kick, bounded pull-up and steal, while X is high
 * ----------------------------------------------------------------------------
+* XB rises over a few us after the release, so the clamp hands G to the
+* amplifier gradually; a sharp release let the amplifier slew G on a
+* large error and VREF ring down into the zero state at -40 C, code 0.
 * G is held on the diode MGD, so the pull-up MPU mirrors MGD's current (8:1)
 * instead of running open while the amplifier has no bias. RG sets that
-* current from VDD, 8 to 15 uA of pull-up from 2.5 to 3.6 V, less than the
-* core and sink take near 1.2 V, so VREF cannot run past the final value.
-XMK    PB    X     VSS   VSS  sg13_hv_nmos w=0.3u l=60u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; soft kick, about 1 uA
+* current from VDD, 7 to 12 uA of pull-up from 2.5 to 3.6 V, about what
+* the core alone takes near 1.2 V, so VREF cannot run far past its value.
+* The kick feeds the V-to-I's replica node GF, not PB: MF then carries
+* about as much as MD, so I_Z starts near VREF/R_Z plus the kick, and the
+* bias lines cannot run to several times their share as a pull on PB made
+* them do.
+XMKS   gk_1  XB    VDD   VDD  sg13_hv_pmos w=1u   l=1u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; on while X is high
+XMKL   GF    VSS   gk_1  VDD  sg13_hv_pmos w=0.3u l=100u ng=1 as=0.1p  ad=0.1p  ps=1.28u pd=1.28u ; kick, about 0.5 uA
 XMXN   XB    X     VSS   VSS  sg13_hv_nmos w=1u   l=1u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; X inverted
-XMXP   XB    X     VDD   VDD  sg13_hv_pmos w=1u   l=1u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMXP   XB    X     VDD   VDD  sg13_hv_pmos w=0.3u l=40u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; slow rise, see XCXB
+XCXB   XB    VSS   cap_cmim w=20u l=20u                                                            ; about 0.6 pF
 XMGS   G     XB    gd    VDD  sg13_hv_pmos w=2u   l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; clamp switch
 XMGD   gd    gd    VDD   VDD  sg13_hv_pmos w=10u  l=4u  ng=1 as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  ; 1:8 of MPU
 XMGR   gd    X     gr_1  VSS  sg13_hv_nmos w=1u   l=1u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; enable
-XRG_1  gr_1  gr_2  VSS   rppd w=0.5u l=580u                                                      ; 1.2 MOhm
+XRG_1  gr_1  gr_2  VSS   rppd w=0.5u l=580u                                                      ; 1.8 MOhm
 XRG_2  gr_2  gr_3  VSS   rppd w=0.5u l=580u
 XRG_3  gr_3  gr_4  VSS   rppd w=0.5u l=580u
-XRG_4  gr_4  VSS   VSS   rppd w=0.5u l=580u
+XRG_4  gr_4  gr_5  VSS   rppd w=0.5u l=580u
+XRG_5  gr_5  gr_6  VSS   rppd w=0.5u l=580u
+XRG_6  gr_6  VSS   VSS   rppd w=0.5u l=580u
 
 * The steal ends once Q1 conducts (Z falls), before the release, so R_nl
 * stops pulling the string down while G is still held.

@@ -40,7 +40,8 @@ proc job {name spec} {
 }
 
 # typical table at 25 C, four codes a run
-set typical "[sample::header tt 3.3 0]\n[sample::cells sch]"
+set cells [sample::cells ext $base]
+set typical "[sample::header tt 3.3 0]\n$cells"
 for {set first 0} {$first < 32} {incr first 4} {
     job table_$first [dict create kind codes head $typical vdd 3.3 \
         codes [list $first [expr {$first + 1}] [expr {$first + 2}] [expr {$first + 3}]]]
@@ -54,7 +55,7 @@ foreach code $slope_codes {
 # mismatch samples at the three corners, codes 16, 0 and 31
 foreach {corner vdd} $fit_corners {
     foreach seed $fit_seeds {
-        set head "[sample::header $corner $vdd $seed]\n[sample::cells sch]"
+        set head "[sample::header $corner $vdd $seed]\n$cells"
         job mc_${corner}_$seed [dict create kind codes head $head vdd $vdd codes {16 0 31}]
     }
 }

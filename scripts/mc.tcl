@@ -49,12 +49,13 @@ proc mc::run {corner vdd seed view count workers} {
     variable root
     set base [file join $root build mc ${corner}_${vdd}_${seed}_$view]
     file delete -force $base
+    set cells [sample::cells $view $base]
     set worker [file join $root scripts lib sample.tcl]
     set jobs {}
     for {set i 0} {$i < $count} {incr i} {
         set sample [expr {$seed + $i}]
         set folder [sample::folder [file join $base seed_$sample]]
-        set head "[sample::header $corner $vdd $sample]\n[sample::cells $view]"
+        set head "[sample::header $corner $vdd $sample]\n$cells"
         bench::write_file [file join $folder job.tcl] [dict create kind trim_sweep head $head vdd $vdd]
         lappend jobs [list seed_$sample [list [info nameofexecutable] $worker $folder]]
     }

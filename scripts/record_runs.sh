@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # record_runs.sh  The project's recorded bench runs (make runs, make crossings)
 # ----------------------------------------------------------------------------
-# usage: scripts/record_runs.sh [runs|crossings]
+# usage: scripts/record_runs.sh [runs|crossings|mc]
 #
 # Runs each bench once with `signoff sim`, nominal (no mismatch sample), and
 # writes what it printed to runs/FOLDER/BENCH-CORNER.txt under a header that
@@ -51,8 +51,35 @@ EOF
         done
     done
     ;;
+mc)
+    # make mc at each corner, one after another since each uses the cores,
+    # then the 40-sample offset and slow-ramp sets at their corners
+    mkdir -p runs/mc
+    status=0
+    for entry in "tt 3.3" "ss 3.3" "ff 3.3" "ss 2.5"; do
+        read -r corner vdd <<<"$entry"
+        out="runs/mc/mc-$corner-$vdd.txt"
+        cmd="make -s mc CORNER=$corner VDD=$vdd SEED=101"
+        { echo "# $cmd"; echo "# schematic blocks with the extracted core; written by scripts/record_runs.sh mc"; } >"$out"
+        $cmd >>"$out" 2>&1 || status=1
+        echo "$cmd: done"
+    done
+    for entry in "offset typ" "slowramp slow"; do
+        read -r bench corner <<<"$entry"
+        out="runs/mc/$bench-$corner-40.txt"
+        cmd="signoff sim signoff/fennel_ref.toml $bench --corner $corner --samples 40 -j 8 --out build/runs/$bench-$corner-40"
+        { echo "# $cmd"; echo "# 40 mismatch samples (seeds 1 to 40), core extracted; written by scripts/record_runs.sh mc"; } >"$out"
+        $cmd >>"$out" 2>&1 || status=1
+        for figures in $(find "build/runs/$bench-$corner-40/spec" -name run.log | sort); do
+            echo "# figures printed in ${figures#build/runs/$bench-$corner-40/spec/}" >>"$out"
+            grep -E '^[a-z_0-9]+ += ' "$figures" | sed -E 's/ += +/ = /; s/ +from=.*//' >>"$out"
+        done
+        echo "$cmd: done"
+    done
+    exit $status
+    ;;
 *)
-    echo "usage: scripts/record_runs.sh [runs|crossings]"; exit 2 ;;
+    echo "usage: scripts/record_runs.sh [runs|crossings|mc]"; exit 2 ;;
 esac
 
 command -v signoff >/dev/null || { echo "record_runs: signoff is not on PATH"; exit 1; }

@@ -85,10 +85,13 @@ proc bench::edited_cells {cell edits extra} {
     string replace $text $first $last $body
 }
 
-# The leaf cells as signoff gives them, with the instances of one subcircuit
-# whose names match a glob pattern left out. It fails if none match.
-proc bench::without_instances {cell pattern} {
-    set text [read_file [setting SIGNOFF_NETLIST]]
+# The leaf cells as signoff gives them (or the netlist text given), with the
+# instances of one subcircuit whose names match a glob pattern left out. It
+# fails if none match.
+proc bench::without_instances {cell pattern {text ""}} {
+    if {$text eq ""} {
+        set text [read_file [setting SIGNOFF_NETLIST]]
+    }
     lassign [subckt_span $text $cell] first last
     set lines {}
     set dropped 0
@@ -247,14 +250,62 @@ proc bench::last_point {path} {
     return $settled
 }
 
+# A netlist without its shorted dummies: instances of a subcircuit with
+# every pin on one net, such as the extracted core's dummy npn13G2 ring.
+# They carry no current and no signal, but at zero power the HBT's
+# self-heating node gave NaN, and the seeded operating point of the AC and
+# DC decks on the extracted core stopped with "timestep too small"
+# (doc/failures.rst, section 23).
+proc bench::without_shorted {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase x* [lindex $words 0]]} {
+            # pins run up to the subcircuit name, which comes before the
+            # first parameter
+            set first [lsearch -glob $words *=*]
+            set name [expr {($first < 0 ? [llength $words] : $first) - 1}]
+            set pins [lrange $words 1 [expr {$name - 1}]]
+            if {[llength $pins] >= 2 && [llength [lsort -unique $pins]] == 1} {
+                continue
+            }
+        }
+        lappend lines $line
+    }
+    join $lines \n
+}
+
 # Deck lines of an operating point seeded from a settled ramp, up to and
 # including the op inside .control, which prints vref_op for same_state.
 # The op runs at the ngspice default gmin of 1e-12 S: at the transient's
 # 1e-15 S it did not converge from the seeds at the slow corner, 125 C,
 # where 1e-12 did (doc/failures.rst, section 13).
-proc bench::seeded_op {settled} {
-    join [list ".option gmin=1e-12" [nodesets $settled] \
+proc bench::seeded_op {settled {gmin 1e-12}} {
+    join [list ".option gmin=$gmin" [nodesets $settled] \
         ".control" "op" "let vref_op = v(VREF)" "print vref_op"] \n
+}
+
+# Runs an AC deck whose operating point is seeded from settled, and returns
+# its values once the operating point is the settled state. make_deck is a
+# command prefix that takes the seeded_op lines. From the same seeds the
+# operating point at gmin 1e-12 S failed or fell to VREF 0.95 V at the slow
+# corner, 125 C, where 1e-10 S or 1e-13 S found the settled state, so each
+# gmin of the list is tried in turn (doc/failures.rst, section 24).
+proc bench::seeded_run {name make_deck settled {gmins {1e-12 1e-10 1e-13}}} {
+    set failures {}
+    foreach gmin $gmins {
+        set deck [{*}$make_deck [seeded_op $settled $gmin]]
+        if {[catch {values [run ${name}_g$gmin $deck]} values]} {
+            lappend failures "gmin $gmin: $values"
+            continue
+        }
+        if {[catch {same_state $values $settled} message]} {
+            lappend failures "gmin $gmin: $message"
+            continue
+        }
+        return $values
+    }
+    error "no operating point of $name is the settled state: [join $failures {; }]"
 }
 
 proc bench::nodesets {settled} {

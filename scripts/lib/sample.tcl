@@ -47,13 +47,21 @@ proc sample::header {corner vdd seed} {
 }
 
 # Include lines of the leaf cells, schematic or with the extracted core.
-proc sample::cells {view} {
+# The extracted core goes in without its shorted dummies
+# (bench::without_shorted), as a copy in folder.
+proc sample::cells {view {folder ""}} {
     variable root
     set lines {}
     foreach block {fennel_core fennel_trim fennel_ls fennel_ea fennel_startup} {
         set path [file join $root sch $block.sp]
         if {$block eq "fennel_core" && $view eq "ext"} {
-            set path [file join $root build extracted fennel_core.spice]
+            set extracted [file join $root build extracted fennel_core.spice]
+            if {![file isfile $extracted]} {
+                error "missing netlist $extracted"
+            }
+            file mkdir $folder
+            set path [file join $folder fennel_core_without_dummies.spice]
+            bench::write_file $path [bench::without_shorted [bench::read_file $extracted]]
         }
         if {![file isfile $path]} {
             error "missing netlist $path"
