@@ -42,8 +42,13 @@ set edits {
 }
 set cells [file join $folder cells_probed.spice]
 set probed [bench::edited_cells fennel_ea $edits $probes]
-# without the shorted dummies, whose HBTs stall the seeded operating point
-bench::write_file $cells ".param vzmain=0 izmain=0 vzvi=0 izvi=0\n[bench::without_shorted $probed]"
+bench::write_file $cells ".param vzmain=0 izmain=0 vzvi=0 izvi=0\n$probed"
+
+# the AC decks leave out the shorted dummies, and first the start-up too
+set quiet [file join $folder cells_small_signal.spice]
+bench::write_file $quiet ".param vzmain=0 izmain=0 vzvi=0 izvi=0\n[bench::small_signal_cells $probed]"
+set full [file join $folder cells_without_dummies.spice]
+bench::write_file $full ".param vzmain=0 izmain=0 vzvi=0 izvi=0\n[bench::without_shorted $probed]"
 
 # One loop at a time: voltage injection, then current injection.
 proc loop_runs {prefix vname iname} {
@@ -71,17 +76,17 @@ alterparam $iname=0
 # Settled state, then four AC runs, at one code
 # ----------------------------------------------------------------------------
 proc loop_at {code} {
-    global cells vdd
+    global cells vdd quiet full
     # codes 0 and 31 sit 5 % from the middle: the window is the typical
     # table's value at the code, +/-5 %
     set expected [lindex $trim::table $code]
     set window [list [format %.4f [expr {$expected * 0.95}]] [format %.4f [expr {$expected * 1.05}]]]
     set settled [bench::settle loop_settle_$code $cells $code $vdd $window]
-    bench::seeded_run loop_ac_$code [list ac_deck $code] $settled
+    bench::seeded_run loop_ac_$code [list ac_deck $code] $settled $quiet $full
 }
 
-proc ac_deck {code op_lines} {
-    global cells vdd
+proc ac_deck {code op_lines cells} {
+    global vdd
     join [list [bench::preamble "loop gain, code $code" $cells $code] \
         "VSUP VDD 0 DC $vdd" \
         "VSUPD VDDD 0 DC {vddd}" \

@@ -43,7 +43,7 @@ follows.
 * Every resistor stays one rppd unit (w=1u l=80u, about 20.6 kOhm). The
   unit counts are R1 1.5 (one unit and a parallel pair), R2 8, R_A 2, the
   upper string 15, the lower string 9 and R_nl 35. The trim segment is 31
-  steps of rppd w=2u l=6.2u between them.
+  steps of rppd w=2u l=8u between them.
 * I_A is about 5.2 uA, I_B about 0.65 uA and the divider current about
   5.3 uA, so the core and divider take about 11 uA.
 * R_nl now draws about 35 nA from the top of the segment into Q3, whose

@@ -389,3 +389,60 @@ is high, so the pull-up cannot run open before the release, and the steal
 of Q3's current ends once Q1 conducts. The peak fell to 2.42 V; three
 recorded attempts (runs/attempts/peak_fast_ramp-*.txt) did not bring it
 under 1.26 V, and the rows stay in signoff/pending.
+
+23 Operating point stopped on the extracted core's dummies
+-----------------------------------------------------------
+
+*Seen:* with the core extracted, the psrr bench's seeded operating point
+stopped with "Transient op failed, timestep too small" after "The
+temperature limiting function received NaN", at typ, where the same deck
+on the schematic core gave 79.2 dB at 1 kHz.
+
+*Cause:* the extracted core holds its 68 dummy npn13G2 with every pin on
+VSS. At zero power the self-heating node of such a device gave NaN, and
+the Newton iteration of the operating point failed from good seeds. A
+transient from a ramp is not affected.
+
+*Fix:* the decks that take an operating point (psrr, loop, the DC
+temperature sweep of the tc bench and make mc) leave out every instance
+with all its pins on one net (``bench::without_shorted``). Such a device
+carries no current and no signal.
+
+24 AC operating point with the start-up latch set
+-------------------------------------------------
+
+*Seen:* at the slow corner, 125 C, code 16, the loop bench's operating
+point came out at VREF 0.95 V (gmin 1e-12 S) and 1.22 V (temperature
+nudged by 0.2 C), and in both the loop gain never reached 0 dB, so the
+crossover measure failed.
+
+*Cause:* the operating point settled with the start-up's X high, where
+G is held on the clamp diode and the loop is open. The seeds of the
+start-up's latch nodes did not hold it in the released state.
+
+*Fix:* the AC decks leave out the start-up's devices as well, which are
+off in the running state and carry pA (``bench::small_signal_cells``),
+and seed the rest from the settled ramp. The ramp that settles the state
+still runs with the start-up. Each AC deck tries gmin 1e-12 S and then
+1e-10 S before it fails.
+
+25 Start from the ramp at code 0 fell to the zero state
+-------------------------------------------------------
+
+*Seen:* the loop bench's settling ramp at code 0 and -40 C ended with
+VREF at 0.8 mV at typ, slow and fast, and one fit sample at ff, 3.6 V,
+25 C (seed 1010) did the same at code 0 while codes 16 and 31 started.
+
+*Cause:* at code 0 the tap is the top of the segment, where R_nl joins
+the string, so the steal of Q3's current pulls the tap itself down. The
+amplifier met a tap 0.1 to 0.2 V below node A at the release, slewed G,
+and VREF rang to 2.3 V and back through the low balance into the zero
+state. With VREF at zero I_Z is zero, so the 1:600 copy that should lift
+X again carries nothing, and the latch stays set.
+
+*Fix, in part:* the start-up hands G to the amplifier over a few us (XB
+rises through a long PMOS into 0.6 pF) and senses node A with a wider
+device, after which the loop bench starts at code 0 at -40 and 125 C at
+typ and fast. The fit and the range bench load codes 0 and 31 into a
+running part instead of starting there, as a tester does. A restart path
+that does not rest on I_Z is not built; it is listed in signoff/pending.

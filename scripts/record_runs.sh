@@ -59,8 +59,8 @@ mc)
     for entry in "tt 3.3" "ss 3.3" "ff 3.3" "ss 2.5"; do
         read -r corner vdd <<<"$entry"
         out="runs/mc/mc-$corner-$vdd.txt"
-        cmd="make -s mc CORNER=$corner VDD=$vdd SEED=101"
-        { echo "# $cmd"; echo "# schematic blocks with the extracted core; written by scripts/record_runs.sh mc"; } >"$out"
+        cmd="make -s mc CORNER=$corner VDD=$vdd SEED=101 VIEW=ext"
+        { echo "# $cmd"; echo "# extracted core, schematic of the other blocks; written by scripts/record_runs.sh mc"; } >"$out"
         $cmd >>"$out" 2>&1 || status=1
         echo "$cmd: done"
     done

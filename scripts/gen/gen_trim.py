@@ -28,9 +28,9 @@ w("* Tap string")
 w(rule)
 w("* Every step uses the same rppd shape, so the steps track over corners.")
 for k in range(1, 32):
-    line = f"{'XR' + str(k):<6} {tap(k):<4} {tap(k - 1):<4} VSS rppd w=2u l=6.2u"
+    line = f"{'XR' + str(k):<6} {tap(k):<4} {tap(k - 1):<4} VSS rppd w=2u l=8u"
     if k == 1:
-        line += "  ; about 0.8 kOhm, 0.32% of VREF a step"
+        line += "  ; about 1 kOhm, 0.32% of VREF a step"
     w(line)
 w("")
 w(rule)

@@ -285,16 +285,88 @@ proc bench::seeded_op {settled {gmin 1e-12}} {
         ".control" "op" "let vref_op = v(VREF)" "print vref_op"] \n
 }
 
+# The cells of an AC deck: without the shorted dummies, and without the
+# start-up's devices, which are off in the running state and carry pA.
+# With them the seeded operating point could settle with the start-up
+# latch set and the pull-up gate held, where the loop is open (VREF 0.95
+# and 1.22 V at the slow corner, 125 C, doc/failures.rst, section 24).
+# Their AC result is the same as the full cells' wherever both converge.
+proc bench::small_signal_cells {text} {
+    without_instances fennel_startup X* [without_shorted $text]
+}
+
+# The settled nodes less the start-up's own, which the AC deck lacks.
+proc bench::small_signal_nodes {settled} {
+    dict filter $settled script {node volts} {
+        expr {![string match xdut.xsu.* $node]}
+    }
+}
+
 # Runs an AC deck whose operating point is seeded from settled, and returns
 # its values once the operating point is the settled state. make_deck is a
-# command prefix that takes the seeded_op lines. From the same seeds the
-# operating point at gmin 1e-12 S failed or fell to VREF 0.95 V at the slow
-# corner, 125 C, where 1e-10 S or 1e-13 S found the settled state, so each
-# gmin of the list is tried in turn (doc/failures.rst, section 24).
-proc bench::seeded_run {name make_deck settled {gmins {1e-12 1e-10 1e-13}}} {
+# command prefix that takes the seeded_op lines and a cells file. The
+# operating point can fall into another state from good seeds: the zero
+# state without the start-up's devices and the clamp state with them, both
+# seen at the slow corner, 125 C (doc/failures.rst, sections 13 and 24).
+# So the small-signal cells and then the full ones (quiet and full, file
+# paths) are each tried at gmin 1e-12 S and 1e-10 S, and the first
+# operating point in the settled state is taken.
+proc bench::seeded_run {name make_deck settled quiet full} {
     set failures {}
+    foreach cells [list $quiet $full] seeds [list [small_signal_nodes $settled] $settled] kind {quiet full} {
+        foreach gmin {1e-12 1e-10} {
+            set deck [{*}$make_deck [seeded_op $seeds $gmin] $cells]
+            if {[catch {values [run ${name}_${kind}_g$gmin $deck]} values]} {
+                lappend failures "$kind cells, gmin $gmin: $values"
+                continue
+            }
+            if {[catch {same_state $values $settled} message]} {
+                lappend failures "$kind cells, gmin $gmin: $message"
+                continue
+            }
+            return $values
+        }
+    }
+    error "no operating point of $name is the settled state: [join $failures {; }]"
+}
+
+# Deck lines of an operating point seeded from a settled ramp, up to and
+# including the op inside .control, which prints vref_op for same_state.
+# The op runs at the ngspice default gmin of 1e-12 S: at the transient's
+# 1e-15 S it did not converge from the seeds at the slow corner, 125 C,
+# where 1e-12 did (doc/failures.rst, section 13).
+proc bench::seeded_op {settled {gmin 1e-12}} {
+    join [list ".option gmin=$gmin" [nodesets $settled] \
+        ".control" "op" "let vref_op = v(VREF)" "print vref_op"] \n
+}
+
+# The cells of an AC deck: without the shorted dummies, and without the
+# start-up's devices, which are off in the running state and carry pA.
+# With them the seeded operating point could settle with the start-up
+# latch set and the pull-up gate held, where the loop is open (VREF 0.95
+# and 1.22 V at the slow corner, 125 C, doc/failures.rst, section 24).
+# Their AC result is the same as the full cells' wherever both converge.
+proc bench::small_signal_cells {text} {
+    without_instances fennel_startup X* [without_shorted $text]
+}
+
+# The settled nodes less the start-up's own, which the AC deck lacks.
+proc bench::small_signal_nodes {settled} {
+    dict filter $settled script {node volts} {
+        expr {![string match xdut.xsu.* $node]}
+    }
+}
+
+# Runs an AC deck whose operating point is seeded from settled, and returns
+# its values once the operating point is the settled state. make_deck is a
+# command prefix that takes the seeded_op lines. The operating point at
+# gmin 1e-12 S has failed from good seeds before (section 13), so a further
+# gmin is tried before the run fails.
+proc bench::seeded_run {name make_deck settled {gmins {1e-12 1e-10}}} {
+    set failures {}
+    set seeds [small_signal_nodes $settled]
     foreach gmin $gmins {
-        set deck [{*}$make_deck [seeded_op $settled $gmin]]
+        set deck [{*}$make_deck [seeded_op $seeds $gmin]]
         if {[catch {values [run ${name}_g$gmin $deck]} values]} {
             lappend failures "gmin $gmin: $values"
             continue
@@ -317,10 +389,13 @@ proc bench::nodesets {settled} {
 }
 
 # Checks after an operating point that it is the settled state.
+# The states to tell apart lie 0.3 V and more apart (the zero state, the
+# low balance near 0.6 V, the start-up's clamp); 5 mV allows the op at gmin
+# 1e-10 S, 1.8 mV from the ramp's end at the slow corner, 125 C.
 proc bench::same_state {values settled} {
     set op [value $values vref_op]
     set settled_vref [dict get $settled vref]
-    if {abs($op - $settled_vref) > 1e-3} {
+    if {abs($op - $settled_vref) > 5e-3} {
         error "operating point VREF [format %.4f $op] V is not the settled [format %.4f $settled_vref] V"
     }
 }

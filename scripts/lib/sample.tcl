@@ -128,14 +128,40 @@ proc sample::settle_deck {head vdd code} {
         ".endc" ".end"] \n
 }
 
-# VREF at each of a list of codes, 25 C, one transient each.
+# VREF at each of a list of codes, 25 C, in one transient: the first code
+# from the supply ramp, each further one loaded 150 us after the last
+# through the register's 10 kOhm, as a tester loads a code into a running
+# part. A restart at each code was avoided because a start from the ramp
+# at code 0 fell to the zero state in one sample at ff (doc/failures.rst,
+# section 25).
 proc sample::codes_deck {head vdd codes} {
-    set lines [list [macro "VREF at codes $codes" $head [lindex $codes 0]] \
-        [ramped_supplies $vdd] ".option method=gear" ".control"]
+    variable root
+    set span 150e-6
+    set lines [list "* VREF at codes $codes" $head \
+        ".include [file join $root benches macro.sp]" \
+        [ramped_supplies $vdd]]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set points ""
+        set time 0.0
+        set level 0
+        foreach code $codes {
+            set next [expr {($code >> $bit) & 1 ? "{vddd}" : "0"}]
+            if {$time == 0.0} {
+                append points "0 0 10u $next"
+            } else {
+                append points [format " %g %s %g %s" $time $level [expr {$time + 1e-9}] $next]
+            }
+            set level $next
+            set time [expr {$time + $span}]
+        }
+        lappend lines "VCODE$bit code${bit}_s 0 PWL($points)" "RCODE$bit code${bit}_s CODE$bit 10k"
+    }
+    lappend lines ".option method=gear" ".control" "option temp = 25" \
+        "tran 200n [format %g [expr {$span * [llength $codes]}]]"
+    set time $span
     foreach code $codes {
-        lappend lines "alterparam code = $code" "reset" "option temp = 25" \
-            "tran 200n 150u" \
-            "meas tran vref_c$code avg v(VREF) from=130u to=150u"
+        lappend lines [format "meas tran vref_c%d avg v(VREF) from=%g to=%g" $code [expr {$time - 20e-6}] $time]
+        set time [expr {$time + $span}]
     }
     lappend lines ".endc" ".end"
     join $lines \n
@@ -350,7 +376,11 @@ proc sample::work {folder} {
             set values [bench::values [run $folder codes [codes_deck $head $vdd $codes]]]
             set result {}
             foreach code $codes {
-                dict set result vref_c$code [bench::value $values vref_c$code]
+                set vref [bench::value $values vref_c$code]
+                if {$vref < 1.0 || $vref > 1.4} {
+                    error "VREF [format %.4f $vref] V at code $code: not the running state"
+                }
+                dict set result vref_c$code $vref
             }
         }
         default {
