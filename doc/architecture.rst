@@ -43,7 +43,7 @@ follows.
 * Every resistor stays one rppd unit (w=1u l=80u, about 20.6 kOhm). The
   unit counts are R1 1.5 (one unit and a parallel pair), R2 8, R_A 2, the
   upper string 15, the lower string 9 and R_nl 35. The trim segment is 31
-  steps of rppd w=2u l=8u between them.
+  steps of rppd w=2u l=8u between them, about -4.6 to +5.0 % of VREF.
 * I_A is about 5.2 uA, I_B about 0.65 uA and the divider current about
   5.3 uA, so the core and divider take about 11 uA.
 * R_nl now draws about 35 nA from the top of the segment into Q3, whose
@@ -129,9 +129,9 @@ added the typical code table, in volts, to the reading. A sample's steps
 scale with its own PTAT part, so far codes missed. The procedure now
 predicts VREF at each code from the reading, with the typical table's
 steps scaled by a + b (V16/T16 - 1), where the codes below 16 and those
-above take their own a and b. The two halves of the segment scale
-differently with a sample, by about 2 %, so one scale left 0.14 % of
-prediction error at the end codes and two leave 0.09 %. The scales are
+above take their own a and b, because the two halves of the segment scale
+differently with a sample. The fit leaves 0.090 % of prediction error at
+the end codes over its 48 samples. The scales are
 fitted from runs at the three corners at seeds 1001 to 1016, which the
 sign-off never uses (``make trim-fit``). The fit is a generated file,
 committed with its generator, and make trim, make mc and the trim and tc

@@ -1,15 +1,17 @@
 Design review
 =============
 
-The architecture was reviewed twice before and during the first circuit.
+The architecture was reviewed twice before and during the first circuit,
+the first cut once more (section 5), and the changed plan once (section 6).
 The findings of the first review ("fennel-ref design review of the
 architecture", sections 1 to 3) carry its IDs (O ordinary operation, L
 limits and mode changes, B budgets). The four cases of the second review
 are R1 to R4. Each is given with its severity, the fix and the bench or
-run that covers it. Figures are from the schematic at the typical corner
-unless the line says otherwise, and each names its file under
-``runs/schematic/``, written by ``make runs``. Rows that gate CI are rows
-of ``signoff/fennel_ref.toml``.
+run that covers it. Figures in sections 1 to 4 are from the first cut's
+schematic at the typical corner unless the line says otherwise, and each
+names its file under ``runs/schematic/``, the first cut's records; the
+first cut's circuit is no longer the design. Sections 5 and 6 name their
+own runs. Rows that gate CI are rows of ``signoff/fennel_ref.toml``.
 
 A finding of high severity can leave a part dead or outside a binding
 limit. One of medium severity can cost a limit at a corner, and one of low
@@ -224,23 +226,42 @@ under ``runs/mc/`` come from ``make mc``.
        times branch B's current (dVBE about 122 mV, gain from dVBE to VREF
        about 7.6); a first stage sized for 0.25 mV of offset
        (doc/architecture.rst, sections 1 and 2).
-     - {C1}
+     - ``make mc`` at tt, 3.3 V, extracted core, 40 samples
+       (``runs/mc/mc-tt-3.3.txt``): sigma of VREF at code 16 5.43 mV
+       (0.45 %), every sample from -0.73 to +1.53 % of the target, none
+       outside the trim range. The other corners are in ``runs/mc/``. The
+       first cut's sigma was 50 mV.
    * - C2
      - high
      - The amplifier drives a PMOS pull-up; the sink at VREF is a
        cascoded NMOS copy of I_Z, which rises with VREF and steadies the
        node (doc/architecture.rst, section 2).
-     - {C2}
+     - Project rows ``peak_fast_ramp`` (1 us and 10 us ramps,
+       ``benches/peak.sp``) and ``peak_slow_ramp`` (1 ms ramp,
+       ``benches/slowramp.sp``), at most 1.26 V at every corner. The
+       runaway is gone: the start-up now holds the pull-up gate on a
+       bounded diode. The 1 us and 10 us peak is still 1.389 V at typ after
+       five recorded attempts (``runs/attempts/peak_fast_ramp-*.txt``); the
+       row is in signoff/pending.
    * - C3
      - high
      - The start-up releases only when the core carries current and VDD
        has the amplifier's headroom (doc/architecture.rst, section 3).
-     - {C3}
+     - ``benches/slowramp.sp`` (1 ms ramp, then a brown-out to 1.0 V):
+       rows ``slowramp_start`` and ``brownout_restart`` at every corner, and
+       ``slowramp_mc`` over 8 mismatch samples at the slow corner in CI; all
+       40 samples once in ``runs/mc/slowramp-slow-40.txt``. A start at code 0
+       from the ramp fell to the zero state once (doc/failures.rst,
+       section 25); the restart path that would recover it is pending.
    * - C4
      - medium
      - Folded-cascode first stage with a 1800 um2 pair and degenerated,
        long mirrors, for under 0.25 mV of input offset (one sigma).
-     - {C4}
+     - ``benches/offset.sp`` prints VTAP - VA of the running loop, the
+       amplifier's input offset; 40 samples at typ in
+       ``runs/mc/offset-typ-40.txt``. ``make mc`` prints each sample's box
+       TC after trim: at tt, 3.3 V, mean 6.71 ppm/C and worst 14.96 ppm/C
+       (``runs/mc/mc-tt-3.3.txt``).
    * - C5
      - medium
      - The trim predicts each code from the reading with a step scale
@@ -248,19 +269,31 @@ under ``runs/mc/`` come from ``make mc``.
        that the sign-off never uses (``make trim-fit``,
        ``scripts/fit_trim.tcl``). make trim, make mc and the trim and tc
        benches run the same ``trim::search_lines``.
-     - {C5}
+     - The fit's worst prediction error at codes 0 and 31 is 0.090 %
+       over its 48 samples (``scripts/lib/trim_table.tcl``). ``make mc`` at
+       tt, 3.3 V: error after trim -0.204 to +0.197 % (sigma 0.123 %). The
+       trim bench holds ``trim_accuracy`` over 40 samples at each corner in
+       CI. make trim's tests feed readings of known code at both ends, just
+       beyond them, and garbled ones from ``tests/cases/``.
    * - C6
      - medium
      - V-to-I kept in saturation at 2.5 V and -40 C; Q3's copy and the
        output sink cascoded.
-     - {C6}
+     - psrr bench (VDD through 10 Ohm, extracted core): 79.2, 78.9 and
+       61.4 dB at 1 kHz at typ, slow and fast, against 42.7 dB at the slow
+       corner in the first cut; ``lowvdd_start`` over 40 samples at the slow
+       corner in CI.
    * - C7
      - low
      - Trim range held by project rows ``trim_range_low`` (code 0 at
        least 3 % below code 16) and ``trim_range_high`` (code 31 at least
        3 % above) at every corner, from ``benches/range.sp``, which flips
        every shifter once.
-     - {C7}
+     - ``benches/range.sp`` at the slow corner: code 0 at -4.63 % and
+       code 31 at +5.03 % of code 16. The crossing runs (ss at 3.6 V and
+       -40 C, sf at 3.6 V and -40 C with VDDD 1.08 V, ff at 2.5 V and 125 C,
+       ss with bcs and ff with wcs passives) are in ``runs/crossings/``
+       (``make crossings``).
    * - C8
      - low
      - The README and the datasheet state that each shifter holds its last
@@ -269,7 +302,7 @@ under ``runs/mc/`` come from ``make mc``.
      - Project rows ``vddd_rest`` (VREF before VDDD arrives, from the
        code-16 value), ``vddd_late`` (excursion outside the band from code
        16 to code 5, in steps) and ``vddd_lost_hold`` (VREF after VDDD is
-       lost, from the code-5 value), every corner. {C8}
+       lost, from the code-5 value), every corner. At typ: 0, 0.002 and 0 mV, and 0.36 steps.
    * - C9
      - low
      - The README's results table gives each figure over corners and
@@ -280,12 +313,14 @@ under ``runs/mc/`` come from ``make mc``.
      - make corners runs its twelve points in parallel, one folder and one
        process a point, with a line as each ends, and 200 us transients at
        200 ns steps.
-     - {C10}
+     - ``make corners`` at tt, 3.3 V, extracted core:
+       ``runs/corners/tt-3.3-ext.txt`` records its wall time.
    * - C11
      - low
      - The tc bench copies the voltage across R_nl onto a chain of its
        units and prints R_nl's current over I_Z at -40 and 125 C.
-     - Project row ``rnl_current`` (at most 10 %) at every corner. {C11}
+     - Project row ``rnl_current`` (at most 10 %) at every corner. tc bench at typ: -2.73 % at -40 C and -7.61 % at 125 C (the
+       current runs from the string into Q3).
    * - C12
      - low
      - Benches (decks and Tcl command benches) in ``benches/``, the user's
@@ -315,51 +350,61 @@ following table with what the runs showed.
        1.35 V, outside the trim range. Fix proposed: drop R2. Not made,
        because the kit's HBT model does not follow the textbook VBE(T)
        that the estimate assumed.
-     - {A1}
+     - Refuted by simulation. The typical sweeps of the fit give zero
+       slope at code 15.11, where VREF is 1.2054 V at 25 C
+       (``scripts/lib/trim_table.tcl``), and the tc bench at typ gives a box
+       TC of 5.19 ppm/C after trim.
    * - A2
      - high
      - The pair's gate capacitance at the tap (about 3 pF through
        130 kOhm of string) makes the tap's share of VREF fall with
        frequency, so the feedback changes sign near 1 MHz. Fix: CFF from
        VREF to the tap (cap_cmim 18 x 18 um) keeps the divider flat.
-     - {A2}
+     - Loop bench: 70 to 84 degrees at typ, slow and fast, -40 and
+       125 C, codes 0, 16 and 31, with CFF at about 0.25 pF (0.5 pF cost
+       about 10 degrees).
    * - A3
      - medium
      - A large Miller capacitor holds the pull-up's gate to VREF during a
        fast ramp, so VREF follows VDD up. Fix: the start-up holds the
        pull-up gate at VDD until release.
-     - {A3}
+     - Peak deck at typ: 3.06 V before the clamp, 1.389 V with it; the
+       row stays pending (C2).
    * - A4
      - medium
      - 10 nA injected at the top of the string moves VREF by 8.7 mV at
        125 C; the limit must name the node. Fix: the start-up injects
        into the bias and gate lines only, and its current after release
        is held by ``startup_inject`` (at most 10 nA).
-     - {A4}
+     - startup bench: at most 0.07 nA injected after settling at every
+       corner.
    * - A5
      - low
      - Code 0 at +5.3 % and code 31 at -4.5 % of code 16, from the
        plan's step sizes.
-     - {A5}
+     - With the first segment (rppd 2/6.2 um) the range bench read
+       -3.73 and +3.94 % at the slow corner; with 2/8 um, -4.63 and
+       +5.03 %.
    * - A6
      - low
      - An NMOS follower in the V-to-I has about 0.2 V left at 2.5 V, ss,
        -40 C. Fix: follower and master sized for weak inversion, and the
        copies cascoded.
-     - {A6}
+     - psrr bench at the slow corner, 2.5 V, -40 C: 78.9 dB at 1 kHz;
+       a scratch transient of the previous helper found every MOS of the
+       V-to-I saturated there (MF with 0.36 V of VDS against 0.10 V
+       needed).
 
 7 Not checked yet
 -----------------
 
-Two points of the review are open, and one finding of the runs has no
-row.
+The following points are open.
 
-* The plan asks that R_nl's current stay below 10 % of I_Z. No bench
-  prints it yet.
-* The forced-VREF sweep of R3 was a scratch run of the core and trim
-  with an ideal source standing for Q3's copy of I_Z; it is not kept, and
-  no figure here comes from it.
-* During the start from a 10 us ramp, VREF overshoots to 1.95 V at
-  10.8 us before it settles (the startup bench's saved VREF at typ,
-  build/runs/startup-typ, not committed). The specification has no row
-  for it; the LDO and ADC that it feeds see it only at power-up.
+* The start at code 0 from a supply ramp fell to the zero state in one
+  fit sample, and no restart path recovers a part from there
+  (doc/failures.rst, section 25); it is listed in signoff/pending.
+* The peak VREF during a 1 us or 10 us start is 1.389 V at typ, above
+  the project's 1.26 V (C2); the row is in signoff/pending.
+* The forced-VREF sweep of R3 and the core study of doc/failures.rst,
+  section 16, were scratch runs with ideal elements; they are not kept,
+  and no figure of a row comes from them.

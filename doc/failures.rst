@@ -420,11 +420,16 @@ crossover measure failed.
 G is held on the clamp diode and the loop is open. The seeds of the
 start-up's latch nodes did not hold it in the released state.
 
-*Fix:* the AC decks leave out the start-up's devices as well, which are
-off in the running state and carry pA (``bench::small_signal_cells``),
-and seed the rest from the settled ramp. The ramp that settles the state
-still runs with the start-up. Each AC deck tries gmin 1e-12 S and then
-1e-10 S before it fails.
+*Fix:* the AC decks first leave out the start-up's devices, which are off
+in the running state and carry pA (``bench::small_signal_cells``), and
+seed the rest from the settled ramp; without them the operating point at
+code 0 fell into the zero state instead, so the cells with the start-up
+are tried next. Each set is tried at gmin 1e-12 S and 1e-10 S, and the
+first operating point within 5 mV of the settled VREF is taken
+(``bench::seeded_run``). ngspice's transient operating point after a
+failed one is switched off (``.optran 0``): it starts from zero supply,
+took minutes and ended in another state. The ramp that settles the state
+still runs with the start-up.
 
 25 Start from the ramp at code 0 fell to the zero state
 -------------------------------------------------------

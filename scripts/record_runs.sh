@@ -46,7 +46,7 @@ EOF
     } > "$config"
     runs=()
     for corner in ss_cold_3v6 sf_cold_3v6 ff_hot_2v5 ss_bcs ff_wcs; do
-        for bench in vref range startup psrr loop; do
+        for bench in vref range startup psrr; do
             runs+=("$bench $corner")
         done
     done

@@ -281,7 +281,9 @@ proc bench::without_shorted {text} {
 # 1e-15 S it did not converge from the seeds at the slow corner, 125 C,
 # where 1e-12 did (doc/failures.rst, section 13).
 proc bench::seeded_op {settled {gmin 1e-12}} {
-    join [list ".option gmin=$gmin" [nodesets $settled] \
+    # no transient op after a failed one: it starts from zero supply, far
+    # from the seeds, and took minutes to end in another state
+    join [list ".option gmin=$gmin" ".optran 0 0 0 100p 2n 0" [nodesets $settled] \
         ".control" "op" "let vref_op = v(VREF)" "print vref_op"] \n
 }
 
@@ -326,56 +328,6 @@ proc bench::seeded_run {name make_deck settled quiet full} {
             }
             return $values
         }
-    }
-    error "no operating point of $name is the settled state: [join $failures {; }]"
-}
-
-# Deck lines of an operating point seeded from a settled ramp, up to and
-# including the op inside .control, which prints vref_op for same_state.
-# The op runs at the ngspice default gmin of 1e-12 S: at the transient's
-# 1e-15 S it did not converge from the seeds at the slow corner, 125 C,
-# where 1e-12 did (doc/failures.rst, section 13).
-proc bench::seeded_op {settled {gmin 1e-12}} {
-    join [list ".option gmin=$gmin" [nodesets $settled] \
-        ".control" "op" "let vref_op = v(VREF)" "print vref_op"] \n
-}
-
-# The cells of an AC deck: without the shorted dummies, and without the
-# start-up's devices, which are off in the running state and carry pA.
-# With them the seeded operating point could settle with the start-up
-# latch set and the pull-up gate held, where the loop is open (VREF 0.95
-# and 1.22 V at the slow corner, 125 C, doc/failures.rst, section 24).
-# Their AC result is the same as the full cells' wherever both converge.
-proc bench::small_signal_cells {text} {
-    without_instances fennel_startup X* [without_shorted $text]
-}
-
-# The settled nodes less the start-up's own, which the AC deck lacks.
-proc bench::small_signal_nodes {settled} {
-    dict filter $settled script {node volts} {
-        expr {![string match xdut.xsu.* $node]}
-    }
-}
-
-# Runs an AC deck whose operating point is seeded from settled, and returns
-# its values once the operating point is the settled state. make_deck is a
-# command prefix that takes the seeded_op lines. The operating point at
-# gmin 1e-12 S has failed from good seeds before (section 13), so a further
-# gmin is tried before the run fails.
-proc bench::seeded_run {name make_deck settled {gmins {1e-12 1e-10}}} {
-    set failures {}
-    set seeds [small_signal_nodes $settled]
-    foreach gmin $gmins {
-        set deck [{*}$make_deck [seeded_op $seeds $gmin]]
-        if {[catch {values [run ${name}_g$gmin $deck]} values]} {
-            lappend failures "gmin $gmin: $values"
-            continue
-        }
-        if {[catch {same_state $values $settled} message]} {
-            lappend failures "gmin $gmin: $message"
-            continue
-        }
-        return $values
     }
     error "no operating point of $name is the settled state: [join $failures {; }]"
 }

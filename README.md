@@ -70,7 +70,12 @@ The drawn core is shown below (`doc/layout.png`, from `layout/plot_core.py`).
 
 ## 2 Results
 
-RESULTS_TABLE
+The rows of the specification and the project's own are held by
+`signoff run signoff/fennel_ref.toml` at the typical, slow and fast
+corners, with the core extracted and the other blocks as schematics; what
+is still open is in `signoff/pending`. The mismatch records of make mc
+are under `runs/mc/`, and each design review finding names its run in
+`doc/design_review.rst`.
 
 ## 3 Commands
 
