@@ -11,10 +11,7 @@ set vdd [bench::setting SIGNOFF_VDD]
 set cells [bench::setting SIGNOFF_NETLIST]
 
 set deck [join [list [bench::preamble "one-point trim" $cells 16] \
-    "VSUP   vdd_s   0  PWL(0 0 10u $vdd)" \
-    "RSUP   vdd_s   VDD  1" \
-    "VSUPD  vddd_s  0  PWL(0 0 10u {vddd})" \
-    "RSUPD  vddd_s  VDDD  10" \
+    [bench::ramped_supplies $vdd] \
     ".option method=gear" \
     ".control" \
     "tran 200n 150u" \

@@ -437,6 +437,12 @@ still runs with the start-up.
 *Seen:* the loop bench's settling ramp at code 0 and -40 C ended with
 VREF at 0.8 mV at typ, slow and fast, and one fit sample at ff, 3.6 V,
 25 C (seed 1010) did the same at code 0 while codes 16 and 31 started.
+After the changes below, ``make mc CORNER=ff VDD=3.3`` still found 5 of
+40 samples at code 16 with VREF near 1 mV (``runs/mc/mc-ff-3.3.txt``,
+where the script of the time labelled them "outside the trim range").
+In seed 106 the start-up released at 20 us with VREF at 1.25 V and the
+tap 43 mV below node A; G then rose, the pull-up shut, and VREF fell
+through the low balance to zero by 28 us.
 
 *Cause:* at code 0 the tap is the top of the segment, where R_nl joins
 the string, so the steal of Q3's current pulls the tap itself down. The
@@ -445,9 +451,15 @@ and VREF rang to 2.3 V and back through the low balance into the zero
 state. With VREF at zero I_Z is zero, so the 1:600 copy that should lift
 X again carries nothing, and the latch stays set.
 
+*Cause, continued:* under the held G the pull-up carries about 10 uA,
+less than the core and the output sink take at 1.2 V (about 17 uA), so
+VREF is already falling when G is handed over.
+
 *Fix, in part:* the start-up hands G to the amplifier over a few us (XB
 rises through a long PMOS into 0.6 pF) and senses node A with a wider
 device, after which the loop bench starts at code 0 at -40 and 125 C at
 typ and fast. The fit and the range bench load codes 0 and 31 into a
-running part instead of starting there, as a tester does. A restart path
-that does not rest on I_Z is not built; it is listed in signoff/pending.
+running part instead of starting there, as a tester does. make mc now
+reports such samples as "no start-up". A restart path that does not rest
+on I_Z is not built, and the rows that the failed starts miss are listed
+in signoff/pending.

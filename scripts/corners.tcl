@@ -236,7 +236,7 @@ proc corners::sweep {corner vdd view} {
     foreach temp $temps {
         set path [file join $folder temp_$temp.result]
         if {[file isfile $path]} {
-            set result [deck::read_text $path]
+            set result [bench::read_file $path]
         } else {
             set result [dict create temp $temp ok 0 error "the point wrote no result, see temp_$temp.log"]
         }

@@ -67,7 +67,7 @@ proc mc::run {corner vdd seed view count workers} {
     # One line a sample
     set lines [list "" [format "%6s  %9s  %4s  %9s  %8s  %8s  %s" seed "V16 (V)" code "VREF (V)" "err (%)" "box TC" note]]
     set v16s {}; set vtrims {}; set errors {}; set boxes {}
-    set outside 0; set failed 0
+    set outside 0; set failed 0; set dead 0
     for {set i 0} {$i < $count} {incr i} {
         set sample [expr {$seed + $i}]
         lassign [dict get $outcomes seed_$sample] status output
@@ -78,6 +78,11 @@ proc mc::run {corner vdd seed view count workers} {
             continue
         }
         set result [bench::read_file $path]
+        if {[dict get $result v16] < 1.0} {
+            incr dead
+            lappend lines [format "%6d  %9.5f  %4s  %9s  %8s  %8s  %s" $sample [dict get $result v16] - - - - "no start-up"]
+            continue
+        }
         lappend v16s [dict get $result v16]
         if {[dict get $result refused]} {
             incr outside
@@ -113,13 +118,14 @@ proc mc::run {corner vdd seed view count workers} {
         "trim target          = [format %.6f $trim::target] V" \
         "samples              = $count" \
         "outside_trim_range   = $outside" \
+        "no_start_up          = $dead" \
         "failed_runs          = $failed" \
         "worst_error_pct      = [expr {[llength $errors] ? [format %.3f [tcl::mathfunc::max {*}[lmap e $errors {expr {abs($e)}}]]] : "-"}]" \
         "worst_box_tc_ppm     = [expr {[llength $boxes] ? [format %.2f [tcl::mathfunc::max {*}$boxes]] : "-"}]" \
         "wall_time_s          = [expr {[clock seconds] - $started}]"
     puts [join $lines \n]
     bench::write_file [file join $base summary.txt] [join $lines \n]
-    return [expr {$failed == 0}]
+    return [expr {$failed == 0 && $dead == 0}]
 }
 
 proc mc::main {arguments} {

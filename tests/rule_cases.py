@@ -8,14 +8,9 @@ import sys
 
 import klayout.db as db
 
-ACTIV     = (1, 0)
-CONT      = (6, 0)
-PSD       = (14, 0)
-NWELL     = (31, 0)
-METAL1    = (8, 0)
-METAL2    = (10, 0)
-METAL3    = (30, 0)
-TOPMETAL2 = (134, 0)
+# the layer numbers are the checker's own, so the cases draw what it reads
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+from layout_rules import ACTIV, CONT, PSD, NWELL, METAL1, METAL2, METAL3, TOPMETAL2  # noqa: E402
 
 
 def write(directory, name, shapes):

@@ -158,6 +158,15 @@ proc bench::value {values name} {
     dict get $values $name
 }
 
+# Supplies ramped from zero in 10 us, VDD through 1 Ohm.
+proc bench::ramped_supplies {vdd} {
+    join [list \
+        "VSUP   vdd_s   0  PWL(0 0 10u $vdd)" \
+        "RSUP   vdd_s   VDD  1" \
+        "VSUPD  vddd_s  0  PWL(0 0 10u {vddd})" \
+        "RSUPD  vddd_s  VDDD  10"] \n
+}
+
 # ----------------------------------------------------------------------------
 # Settled operating point
 # ----------------------------------------------------------------------------
@@ -184,10 +193,7 @@ proc bench::preamble {title cells code} {
 proc bench::settle {name cells code vdd {window {1.14 1.26}}} {
     set raw $name.raw
     set lines [list [preamble "$name, settling" $cells $code] \
-        "VSUP   vdd_s   0  PWL(0 0 10u $vdd)" \
-        "RSUP   vdd_s   VDD  1" \
-        "VSUPD  vddd_s  0  PWL(0 0 10u {vddd})" \
-        "RSUPD  vddd_s  VDDD  10" \
+        [ramped_supplies $vdd] \
         ".option method=gear" \
         ".control" \
         "tran 50n 150u 149.9u 50n" \

@@ -125,13 +125,6 @@ proc deck::spiceinit {} {
 # Files and runs
 # ----------------------------------------------------------------------------
 
-proc deck::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc deck::write {path text} {
     set channel [open $path w]
     puts $channel $text

@@ -79,14 +79,6 @@ proc sample::macro {title head code} {
         ".include [file join $root benches dut.sp]"] \n
 }
 
-proc sample::ramped_supplies {vdd} {
-    join [list \
-        "VSUP   vdd_s   0  PWL(0 0 10u $vdd)" \
-        "RSUP   vdd_s   VDD  1" \
-        "VSUPD  vddd_s  0  PWL(0 0 10u {vddd})" \
-        "RSUPD  vddd_s  VDDD  10"] \n
-}
-
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
@@ -95,7 +87,7 @@ proc sample::ramped_supplies {vdd} {
 # "option temp" follows each reset, which would bring back the header's.
 proc sample::trim_deck {head vdd} {
     join [list [macro "one-point trim and settle" $head 16] \
-        [ramped_supplies $vdd] \
+        [bench::ramped_supplies $vdd] \
         ".option method=gear" \
         ".control" \
         "option temp = 25" \
@@ -117,7 +109,7 @@ proc sample::trim_deck {head vdd} {
 # Settled state at a fixed code, 25 C, in trimmed.raw.
 proc sample::settle_deck {head vdd code} {
     join [list [macro "settle at code $code" $head $code] \
-        [ramped_supplies $vdd] \
+        [bench::ramped_supplies $vdd] \
         ".option method=gear" \
         ".control" \
         "option temp = 25" \
@@ -139,7 +131,7 @@ proc sample::codes_deck {head vdd codes} {
     set span 150e-6
     set lines [list "* VREF at codes $codes" $head \
         ".include [file join $root benches macro.sp]" \
-        [ramped_supplies $vdd]]
+        [bench::ramped_supplies $vdd]]
     for {set bit 0} {$bit < 5} {incr bit} {
         set points ""
         set time 0.0
