@@ -249,8 +249,9 @@ under ``runs/mc/`` come from ``make mc``.
        has the amplifier's headroom (doc/architecture.rst, section 3).
      - ``benches/slowramp.sp`` (1 ms ramp, then a brown-out to 1.0 V):
        rows ``slowramp_start`` and ``brownout_restart`` at every corner, and
-       ``slowramp_mc`` over 8 mismatch samples at the slow corner in CI; all
-       40 samples once in ``runs/mc/slowramp-slow-40.txt``. A start at code 0
+       ``slowramp_mc`` over 8 mismatch samples at the slow corner in CI. The
+       run of all 40 samples (``make mc-record``) was not made this time,
+       to leave the cores to CI. A start at code 0
        from the ramp fell to the zero state once (doc/failures.rst,
        section 25); the restart path that would recover it is pending.
    * - C4
@@ -258,8 +259,9 @@ under ``runs/mc/`` come from ``make mc``.
      - Folded-cascode first stage with a 1800 um2 pair and degenerated,
        long mirrors, for under 0.25 mV of input offset (one sigma).
      - ``benches/offset.sp`` prints VTAP - VA of the running loop, the
-       amplifier's input offset; 40 samples at typ in
-       ``runs/mc/offset-typ-40.txt``. ``make mc`` prints each sample's box
+       amplifier's input offset, at every corner in CI (nominal sample); its
+       40-sample run (``make mc-record``) was not made this time. ``make
+       mc`` prints each sample's box
        TC after trim: at tt, 3.3 V, mean 6.71 ppm/C and worst 14.96 ppm/C
        (``runs/mc/mc-tt-3.3.txt``).
    * - C5
@@ -293,7 +295,12 @@ under ``runs/mc/`` come from ``make mc``.
        code 31 at +5.03 % of code 16. The crossing runs (ss at 3.6 V and
        -40 C, sf at 3.6 V and -40 C with VDDD 1.08 V, ff at 2.5 V and 125 C,
        ss with bcs and ff with wcs passives) are in ``runs/crossings/``
-       (``make crossings``).
+       (``make crossings``): vref, range, startup and psrr pass at four of
+       them (range -4.6 to -8.0 % and +5.0 to +8.7 %, psrr_1k 68.2 to
+       81.2 dB). With ff devices and wcs passives (3.6 V, 125 C) the
+       start-up never releases and VREF stays at 0.947 V, and with ss
+       devices and bcs passives the start-up draws 10.10 nA; both are
+       listed in signoff/pending.
    * - C8
      - low
      - The README and the datasheet state that each shifter holds its last
