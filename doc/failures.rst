@@ -463,3 +463,17 @@ running part instead of starting there, as a tester does. make mc now
 reports such samples as "no start-up". A restart path that does not rest
 on I_Z is not built, and the rows that the failed starts miss are listed
 in signoff/pending.
+
+26 No release with ff devices and wcs passives
+----------------------------------------------
+
+*Seen:* at the crossing of ff devices with wcs passives, 3.6 V and 125 C,
+the vref, range, startup and psrr benches all found VREF at 0.947 V from
+the ramp (runs/crossings/*-ff_wcs.txt). At ss devices with bcs passives,
+2.5 V and -40 C, the start-up drew 10.10 nA after settling.
+
+*Cause:* not found yet. VREF at 0.947 V is the level that the held
+pull-up and the load share, so one of the three release conditions never
+held there.
+
+*Fix:* none yet; both cases are listed in signoff/pending.

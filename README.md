@@ -70,12 +70,54 @@ The drawn core is shown below (`doc/layout.png`, from `layout/plot_core.py`).
 
 ## 2 Results
 
-The rows of the specification and the project's own are held by
-`signoff run signoff/fennel_ref.toml` at the typical, slow and fast
-corners, with the core extracted and the other blocks as schematics; what
-is still open is in `signoff/pending`. The mismatch records of make mc
-are under `runs/mc/`, and each design review finding names its run in
-`doc/design_review.rst`.
+The figures below come from one `signoff run signoff/fennel_ref.toml` on
+a clean clone of this tree (`.ci/run`), with fennel_core extracted and the
+other blocks as schematics, over the three corners (typ: tt, 3.3 V, 27 C;
+slow: ss, 2.5 V, -40 C, wcs passives; fast: ff, 3.6 V, 125 C, bcs
+passives). Rows with samples ran fixed-seed mismatch. The make mc figures
+are from `runs/mc/`. signoff's own table of the run is
+`build/signoff/fennel_ref/spec/table.md`; rows still open are in
+`signoff/pending`.
+
+The binding rows and their figures are given in the following table.
+
+| Row | Limit | Figure over corners and samples | Status |
+|---|---|---|---|
+| vref_typical, vref_corners | 1.17 to 1.23 V typ, 1.14 to 1.26 V | 1.2097 typ, 1.2136 slow, 1.2060 fast | met |
+| tc_box, 3.3 V, after trim | at most 30 ppm/°C | 5.19 typ, 4.54 slow, 3.28 fast | met |
+| trim_accuracy, 40 samples a corner, 25 °C | within ±0.3 % | 119 of 120 within 0.200 %; one fast sample did not start | missed, pending |
+| lowvdd_start, 40 samples, slow | at most 2 mV | at most 0.022 mV | met |
+| psrr_1k | at least 55 dB | 79.1 typ, 78.9 slow, 61.4 fast | met |
+| phase_margin, -40 and 125 °C, codes 0, 16, 31 | at least 50° | 68.9 to 78.7° where measured | see CI |
+| startup, 10 µs ramp | at most 50 µs | 32.5 typ, 36.1 slow, 39.5 fast | met |
+| supply_current, typ | at most 33 µA | 27.5 µA | met |
+| psrr_100k (stretch) | at least 40 dB | 43.2 typ, 41.2 slow, 47.6 fast | met |
+| tc_typical (stretch) | at most 15 ppm/°C | 5.19 | met |
+
+The project's own rows are given in the following table.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| peak_fast_ramp, 1 µs and 10 µs ramps | at most 1.26 V | 1.377 typ, 2.008 slow, 1.406 fast | missed, pending |
+| peak_slow_ramp, 1 ms ramp | at most 1.26 V | 1.386 typ, 1.667 slow, 1.234 fast | missed, pending |
+| slowramp_start, brownout_restart | 1.14 to 1.26 V | 1.2060 to 1.2136 V | met |
+| slowramp_mc, 8 samples, slow | 1.14 to 1.26 V | 1.2107 to 1.2141 V | met |
+| startup_inject, startup_draw | at most 10 nA | at most 0.072 and 8.82 nA | met |
+| trim_range_low, trim_range_high | at most -3 %, at least +3 % | -4.63 to -7.99 %, +5.03 to +8.73 % | met |
+| vddd_absent, vddd_rest, vddd_lost_hold | at most 1 mV | at most 0.010 mV | met |
+| vddd_late, code_step | at most one step | at most 0.86 and 0.074 steps | met |
+| iz_flat | within ±5 % | -2.87 to -2.95 % | met |
+| rnl_current | at most 10 % of I_Z | at most 7.78 % | met |
+
+make mc at 25 °C, extracted core, seeds 101 to 140, is summarised in the
+following table.
+
+| Corner | Sigma at code 16 | Error after trim | Worst box TC after trim | Not started |
+|---|---|---|---|---|
+| tt, 3.3 V | 5.43 mV | -0.204 to +0.197 % | 14.96 ppm/°C | 0 |
+| ss, 3.3 V | 5.44 mV | -0.165 to +0.191 % | 12.06 ppm/°C | 0 |
+| ff, 3.3 V | 5.50 mV (35 started) | -0.182 to +0.203 % | 12.66 ppm/°C | 5 |
+| ss, 2.5 V | 5.44 mV | -0.164 to +0.192 % | 12.05 ppm/°C | 0 |
 
 ## 3 Commands
 
