@@ -324,6 +324,15 @@ proc bench::seeded_run {name make_deck settled quiet full} {
     foreach cells [list $quiet $full] seeds [list [small_signal_nodes $settled] $settled] kind {quiet full} {
         foreach gmin {1e-12 1e-10} {
             set deck [{*}$make_deck [seeded_op $seeds $gmin] $cells]
+            # the operating point alone first: a failed one is retried by
+            # every AC run of the deck, each time for minutes
+            set cut [string first "print vref_op" $deck]
+            set op_only "[string range $deck 0 [expr {$cut + 12}]]\n.endc\n.end"
+            if {[catch {values [run ${name}_${kind}_g${gmin}_op $op_only]} values] ||
+                [catch {same_state $values $settled} values]} {
+                lappend failures "$kind cells, gmin $gmin: $values"
+                continue
+            }
             if {[catch {values [run ${name}_${kind}_g$gmin $deck]} values]} {
                 lappend failures "$kind cells, gmin $gmin: $values"
                 continue
