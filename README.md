@@ -88,7 +88,7 @@ The binding rows and their figures are given in the following table.
 | trim_accuracy, 40 samples a corner, 25 °C | within ±0.3 % | 119 of 120 within 0.200 %; one fast sample did not start | missed, pending |
 | lowvdd_start, 40 samples, slow | at most 2 mV | at most 0.022 mV | met |
 | psrr_1k | at least 55 dB | 79.1 typ, 78.9 slow, 61.4 fast | met |
-| phase_margin, -40 and 125 °C, codes 0, 16, 31 | at least 50° | 68.9 to 78.7° where measured | see CI |
+| phase_margin, -40 and 125 °C, codes 0, 16, 31 | at least 50° | 68.9 to 78.7° (slow at 125 °C: 74.4°, from a later run of the bench alone) | met |
 | startup, 10 µs ramp | at most 50 µs | 32.5 typ, 36.1 slow, 39.5 fast | met |
 | supply_current, typ | at most 33 µA | 27.5 µA | met |
 | psrr_100k (stretch) | at least 40 dB | 43.2 typ, 41.2 slow, 47.6 fast | met |
