@@ -12,10 +12,11 @@ set vdd [bench::setting SIGNOFF_VDD]
 set cells [bench::setting SIGNOFF_NETLIST]
 set settled [bench::settle psrr_settle $cells 16 $vdd]
 
+set text [bench::read_file $cells]
 set quiet [file join [bench::folder] cells_small_signal.spice]
-bench::write_file $quiet [bench::small_signal_cells [bench::read_file $cells]]
+bench::write_file $quiet [bench::small_signal_cells $text]
 set full [file join [bench::folder] cells_without_dummies.spice]
-bench::write_file $full [bench::without_shorted [bench::read_file $cells]]
+bench::write_file $full [bench::without_shorted $text]
 proc ac_deck {vdd op_lines cells} {
     join [list [bench::preamble "supply rejection" $cells 16] \
         "VSUP   vdd_s  0  DC $vdd AC 1" \

@@ -427,9 +427,10 @@ code 0 fell into the zero state instead, so the cells with the start-up
 are tried next. Each set is tried at gmin 1e-12 S and 1e-10 S, and the
 first operating point within 5 mV of the settled VREF is taken
 (``bench::seeded_run``). ngspice's transient operating point after a
-failed one is switched off (``.optran 0``): it starts from zero supply,
-took minutes and ended in another state. That switch did not stop it, so
-each attempt now runs its operating point alone first and starts the AC
+failed one starts from zero supply, took minutes and ended in another
+state; ``.optran 0`` did not stop it and was taken out again. So each
+attempt now runs its operating point alone first, in a deck that quits
+after it, and starts the AC
 runs only when it is the settled state; a failed operating point had been
 retried by each of the deck's four AC runs. At the slow corner, 125 C,
 code 0 then found the settled state with the full cells at gmin 1e-10 S,

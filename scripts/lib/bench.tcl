@@ -131,13 +131,19 @@ proc bench::run {name deck} {
         cd $here
     }
     set text [read_file $log]
-
-    # ngspice keeps going after many faults, so its log is searched too
-    set fault [regexp -line -inline {^.*(?:Error|ERROR|error:|Timestep too small|simulation\(s\) aborted|failed!).*$} $text]
+    set fault [fault $text]
     if {$status != 0 || $fault ne ""} {
-        error "ngspice run $name failed: [string trim [lindex $fault 0]] (see $log)"
+        error "ngspice run $name failed: $fault (see $log)"
     }
     return $text
+}
+
+# The first line of an ngspice log that reports a fault, or "". ngspice
+# keeps going after many faults, so its log is searched as well as its
+# exit status.
+proc bench::fault {text} {
+    set found [regexp -line -inline {^.*(?:Error|ERROR|error:|Timestep too small|simulation\(s\) aborted|failed!).*$} $text]
+    string trim [lindex $found 0]
 }
 
 # Every 'name = number' line of a log, the last value winning.
@@ -287,9 +293,7 @@ proc bench::without_shorted {text} {
 # 1e-15 S it did not converge from the seeds at the slow corner, 125 C,
 # where 1e-12 did (doc/failures.rst, section 13).
 proc bench::seeded_op {settled {gmin 1e-12}} {
-    # no transient op after a failed one: it starts from zero supply, far
-    # from the seeds, and took minutes to end in another state
-    join [list ".option gmin=$gmin" ".optran 0 0 0 100p 2n 0" [nodesets $settled] \
+    join [list ".option gmin=$gmin" [nodesets $settled] \
         ".control" "op" "let vref_op = v(VREF)" "print vref_op"] \n
 }
 
@@ -323,11 +327,12 @@ proc bench::seeded_run {name make_deck settled quiet full} {
     set failures {}
     foreach cells [list $quiet $full] seeds [list [small_signal_nodes $settled] $settled] kind {quiet full} {
         foreach gmin {1e-12 1e-10} {
-            set deck [{*}$make_deck [seeded_op $seeds $gmin] $cells]
-            # the operating point alone first: a failed one is retried by
-            # every AC run of the deck, each time for minutes
-            set cut [string first "print vref_op" $deck]
-            set op_only "[string range $deck 0 [expr {$cut + 12}]]\n.endc\n.end"
+            set op_lines [seeded_op $seeds $gmin]
+            # the operating point alone first, the deck quitting after it:
+            # a failed one is retried by every AC run of the deck, each time
+            # for minutes
+            set op_only [{*}$make_deck "$op_lines\nquit 0" $cells]
+            set deck [{*}$make_deck $op_lines $cells]
             if {[catch {values [run ${name}_${kind}_g${gmin}_op $op_only]} values] ||
                 [catch {same_state $values $settled} values]} {
                 lappend failures "$kind cells, gmin $gmin: $values"

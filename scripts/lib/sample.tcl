@@ -200,9 +200,10 @@ proc sample::run {folder name text} {
     deck::write [file join $folder $name.sp] $text
     set status [deck::run $folder $name.sp $name.log]
     set log [bench::read_file [file join $folder $name.log]]
-    set fault [regexp -line -inline {^.*(?:Error|error:|Timestep too small|simulation\(s\) aborted|failed!).*$} $log]
+    # a refused trim is a result here, not a fault (trim_refused says so)
+    set fault [bench::fault [regsub -all -line {^ERROR: reading .* is outside the trim range$} $log {}]]
     if {$status != 0 || $fault ne ""} {
-        error "ngspice run $name failed: [string trim [lindex $fault 0]] (see [file join $folder $name.log])"
+        error "ngspice run $name failed: $fault (see [file join $folder $name.log])"
     }
     return $log
 }
