@@ -86,7 +86,7 @@ The binding rows and their figures are given in the following table.
 |---|---|---|---|
 | vref_typical, vref_corners | 1.17 to 1.23 V typ, 1.14 to 1.26 V | 1.2097 typ, 1.2136 slow, 1.2060 fast | met |
 | tc_box, 3.3 V, after trim | at most 30 ppm/°C | 5.19 typ, 4.54 slow, 3.28 fast | met |
-| trim_accuracy, 40 samples a corner, 25 °C | within ±0.3 % | 119 of 120 within 0.200 %; one fast sample did not start | missed, pending |
+| trim_accuracy, 40 samples a corner, 25 °C | within ±0.3 % | 119 of 120 from -0.209 to +0.200 %; one fast sample did not start | missed, pending |
 | lowvdd_start, 40 samples, slow | at most 2 mV | at most 0.022 mV | met (the run asked for as_printed, since added) |
 | psrr_1k | at least 55 dB | 79.1 typ, 78.9 slow, 61.4 fast | met |
 | phase_margin, -40 and 125 °C, codes 0, 16, 31 | at least 50° | 68.9 to 78.7° (slow at 125 °C: 74.4°, from a later run of the bench alone) | met |
