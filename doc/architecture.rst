@@ -108,6 +108,17 @@ start-up draws and injects at most 10 nA. The peak VREF during the start
 must stay at or below 1.26 V on ramps of 1 us, 10 us and 1 ms at every
 corner (project rows ``peak_fast_ramp`` and ``peak_slow_ramp``).
 
+The latch node Y is lifted by a weak copy of I_Z (about 37 nA) into
+0.45 pF, so it sets about 30 us after the release at typ instead of at
+once, and the chain's 0.1 uA flows until then. If the loop rings down
+into the zero state in that time, node A falls, the series pull-down of
+X opens and X rises on the chain, which resets Y and repeats the start.
+Any of the three sensors re-arms the start-up in this way, and each
+re-arm starts Y's delay again. Once Y is set, X's only pull-up is the
+1:600 copy of I_Z, which is zero in the zero state, so a later collapse
+stays at VREF 0 V until VDD falls far enough to reset Y (the brown-out
+row takes VDD to 1 V for 100 us) or is cycled.
+
 4 V-to-I and the copies of I_Z
 ------------------------------
 

@@ -402,14 +402,86 @@ following table with what the runs showed.
        V-to-I saturated there (MF with 0.36 V of VDS against 0.10 V
        needed).
 
-7 Not checked yet
+7 Review of the start-up's latch change
+---------------------------------------
+
+The slow latch of doc/failures.rst, section 25, was read once by a
+reviewer who had only the specification and the change (the start-up's
+netlist diff and the paragraph of doc/architecture.rst, section 3). It
+was a reading review with hand estimates and no simulation. The runs
+named in the table were made afterwards on the schematic blocks with the
+extracted core, at the nominal sample unless a mismatch set is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 46
+
+   * - ID
+     - Severity
+     - Finding and fix
+     - Test or run, and what it showed
+   * - R1
+     - high
+     - A collapse after Y is set is still permanent: a supply dip of
+       about 0.5 V for a few us at 2.5 V, a fast step to 3.6 V, or a
+       load step could take the loop to zero with Y set. No fix yet.
+     - Not run: no dip bench exists. Kept in signoff/pending
+       (restart_from_zero). The brown-out row (1 V for 100 us) is met at
+       the three corners (slowramp bench).
+   * - R2
+     - high
+     - The start-up can now re-arm itself while any sensor chatters in
+       the window, and each kick can push VREF up again.
+     - startup bench at typ, slow and fast: settled by 32.5, 35.9 and
+       39.9 us with 8.6, 8.8 and 8.2 nA drawn at 180 to 200 us, as before
+       the change. ff, 3.3 V, seed 106 re-armed once and settled at
+       1.209 V by 40 us. make mc at ff, 3.3 V: 40 of 40 samples started
+       (runs/mc/mc-ff-3.3.txt). The number of X's rising edges is not
+       counted by any bench.
+   * - R3
+     - medium
+     - X must now stay low against the chain's 0.1 uA for tens of us, or
+       Y never sets and the chain keeps drawing.
+     - The draw of 8.8 nA at slow (ss, 2.5 V, -40 C) and 8.2 nA at fast
+       (ff, 3.6 V, 125 C) shows Y set and the chain off at both. ss at
+       125 C was not run.
+   * - R4
+     - medium
+     - The start-up draw and time rows are at risk if Y's copy is low by
+       mismatch (minimum-width device).
+     - Both rows are measured at 180 to 200 us, well after Y sets, and
+       are met at the three corners. Y's set time over mismatch was not
+       measured; the trim bench at fast (40 samples, each started from a
+       ramp) is the mismatch run of the start.
+   * - R5
+     - low
+     - In the zero state, MYN's leakage at 125 C may pull Y down over
+       milliseconds and restart the part, a corner-dependent recovery
+       that must not be relied on.
+     - Not run. The datasheet states no such recovery.
+   * - R6
+     - medium
+     - The brown-out escape is not described and the smaller MYP drain
+       may weaken it.
+     - brownout_restart met at typ, slow and fast after the change
+       (1.2097, 1.2136 and 1.2060 V). The paragraph now states the
+       escape.
+   * - R7
+     - low
+     - The paragraph gave the wrong reason why X stays low after a
+       collapse, and left out the re-arm by any sensor, the chain's draw
+       in the window and the state after a late collapse.
+     - Paragraph and netlist comments rewritten (doc/architecture.rst,
+       section 3).
+
+8 Not checked yet
 -----------------
 
 The following points are open.
 
-* The start at code 0 from a supply ramp fell to the zero state in one
-  fit sample, and no restart path recovers a part from there
-  (doc/failures.rst, section 25); it is listed in signoff/pending.
+* A collapse after the start-up's latch has set is left only through the
+  brown-out path (R1; doc/failures.rst, section 25); it is listed in
+  signoff/pending.
 * The peak VREF during a 1 us or 10 us start is 1.389 V at typ, above
   the project's 1.26 V (C2); the row is in signoff/pending.
 * The forced-VREF sweep of R3 and the core study of doc/failures.rst,

@@ -466,9 +466,17 @@ rises through a long PMOS into 0.6 pF) and senses node A with a wider
 device, after which the loop bench starts at code 0 at -40 and 125 C at
 typ and fast. The fit and the range bench load codes 0 and 31 into a
 running part instead of starting there, as a tester does. make mc now
-reports such samples as "no start-up". A restart path that does not rest
-on I_Z is not built, and the rows that the failed starts miss are listed
-in signoff/pending.
+reports such samples as "no start-up".
+
+*Fix, second part:* the latch node Y is now lifted by a 1:27 copy of I_Z
+(about 37 nA) into 0.45 pF instead of a whole I_Z unit into 55 fF, so it
+sets some 30 us after the release. A collapse in that time opens the
+pull-down of X through node A, X rises on the 0.1 uA chain, resets Y and
+starts again. Seed 106 at ff, 3.3 V now falls at 24 us as before, is
+restarted at 25 us and settles at 1.209 V by 40 us; ``make mc CORNER=ff
+VDD=3.3`` finds no sample without a start-up (0 of 40, before 5). A
+collapse after Y is set is still left only through the brown-out path
+(signoff/pending, restart_from_zero).
 
 26 No release with ff devices and wcs passives
 ----------------------------------------------
@@ -478,8 +486,21 @@ the vref, range, startup and psrr benches all found VREF at 0.947 V from
 the ramp (runs/crossings/*-ff_wcs.txt). At ss devices with bcs passives,
 2.5 V and -40 C, the start-up drew 10.10 nA after settling.
 
-*Cause:* not found yet. VREF at 0.947 V is the level that the held
-pull-up and the load share, so one of the three release conditions never
-held there.
+*Cause:* a transient with the start-up's nodes showed X at 1.3 V, half
+released, for the whole run. With wcs passives and VREF held at 0.95 V,
+I_Z and the replica's 1:600 copy of the tail are about 30 % low, and MS2
+mirrored the replica 330 times, about 0.3 uA, while the chain of X
+carries more than its nominal 0.1 uA with ff devices at 3.6 V. Widening
+MS1 (the node A sense) changed nothing.
 
-*Fix:* none yet; both cases are listed in signoff/pending.
+*Fix:* MS2 mirrors the replica 1000 times (w=30u, three fingers). At ff
+with wcs passives the part now releases near 30 us and settles at
+1.2199 V (startup 45.4 us; the vref and range benches met;
+runs/crossings/). The psrr bench there settles to 1.2199 V but its
+seeded operating point falls to the zero state with the small-signal
+cells and stops with the full ones, so no PSRR figure exists at that
+crossing; it is listed in signoff/pending. The start-up time at the sign-off corners moved from
+32.5/35.9/39.9 us to 36.5/41.5/39.6 us, and the peak on the 1 us and
+10 us ramps from 1.377/2.008/1.406 V to 1.481/1.382/1.500 V at typ, slow
+and fast, a row that stays open. The ss/bcs draw of 10.10 nA is
+unchanged and stays listed.

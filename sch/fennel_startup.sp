@@ -9,7 +9,8 @@
 * X falls once node A sits at a conducting VBE (MS1), VREF is past the
 * detector MSP (MS3) and a replica of the amplifier's tail and input device
 * carries current (MS2), so VDD has the headroom that the input stage needs. The strong pull-up MW1-MW4 is then cut
-* by the latch node Y, which a copy of I_Z lifts, and only MWC (1:600 of
+* by the latch node Y, which a weak copy of I_Z lifts some 30 us later, so a
+* collapse in that time restarts. Then only MWC (1:600 of
 * I_Z) and the replica stay on. CY holds Y low while VDD rises from zero or
 * after a brown-out.
 
@@ -35,23 +36,23 @@ XCX    X     VSS   cap_cmim w=6u l=6u                                           
 * ----------------------------------------------------------------------------
 * Enable latch Y
 * ----------------------------------------------------------------------------
-XMYP   Y     PB    VDD   VDD  sg13_hv_pmos w=8u   l=4u  ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u  ; one I_Z unit lifts Y
+XMYP   Y     PB    VDD   VDD  sg13_hv_pmos w=0.3u l=4u  ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; 1:27 of I_Z, about 37 nA, lifts Y slowly
 XMYN   Y     X     VSS   VSS  sg13_hv_nmos w=4u   l=1u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; beats MYP while X is high
-XCY    Y     VSS   cap_cmim w=6u l=6u                                                              ; about 55 fF, Y low at power-up
+XCY    Y     VSS   cap_cmim w=20u l=15u                                                            ; about 0.45 pF, Y low at power-up and set some 30 us after the release
 
 * ----------------------------------------------------------------------------
 * Sense, core conducting and input stage headroom
 * ----------------------------------------------------------------------------
 * MRP has the input pair's current density and its gate at node A, fed by a
 * 1:600 copy of the tail unit. D rises only once VDD clears VA plus the
-* pair's VSG, and MS2 mirrors the replica current 330 times into the
+* pair's VSG, and MS2 mirrors the replica current 1000 times into the
 * pull-down of X.
 XMRT1  rt_1  PB    VDD   VDD  sg13_hv_pmos w=0.3u l=30u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; 1:600 of a tail unit
 XMRT2  rt_2  PB    rt_1  VDD  sg13_hv_pmos w=0.3u l=30u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMRT3  rt_3  PB    rt_2  VDD  sg13_hv_pmos w=0.3u l=30u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMRP   D     VA    rt_3  rt_3 sg13_hv_pmos w=0.5u l=6u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; pair density at 1.7 nA
 XMDN   D     D     VSS   VSS  sg13_hv_nmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMS2   xs_1  D     VSS   VSS  sg13_hv_nmos w=10u  l=1u  ng=1 as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  ; 330 times MDN
+XMS2   xs_1  D     VSS   VSS  sg13_hv_nmos w=30u  l=1u  ng=3 as=6.8p  ad=6.8p  ps=42u   pd=42u    ; 1000 times MDN, beats the chain at ff, 3.6 V
 XMS1   xs_2  VA    xs_1  VSS  sg13_hv_nmos w=20u  l=1u  ng=1 as=6.8p  ad=6.8p  ps=40.7u pd=40.7u  ; on once Q1 conducts, VA 0.45 V at 125 C
 
 * VREF detector: the core also balances with VA = VTAP near VREF 0.6 V at
