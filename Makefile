@@ -9,7 +9,7 @@ SEED    ?= 7
 COUNT   ?= 40
 WORKERS ?= 8
 
-.PHONY: help corners test runs crossings mc-record trim-fit mc trim layout layout-clean model-check
+.PHONY: help corners test runs crossings mc-record trim-fit mc trim layout layout-clean curves datasheet flow model-check
 
 help:
 	@echo "make corners CORNER=tt VDD=3.3 VIEW=sch   temperature sweep of VREF, box TC and IDD"
@@ -21,6 +21,9 @@ help:
 	@echo "make trim VREF25=1.2134                   trim code from one reading at 25 C"
 	@echo "make trim-fit                             code table, target and step fit into scripts/lib/trim_table.tcl"
 	@echo "make layout                               core GDS into build/fennel_core.gds"
+	@echo "make curves WORKERS=8                     datasheet curve tables into runs/curves/"
+	@echo "make datasheet                            datasheet PNGs into doc/ from runs/curves/ and runs/mc/"
+	@echo "make flow                                 trim register through the stock OpenROAD flow, slack and violations"
 	@echo "make model-check                          not built yet"
 
 # Arguments reach the script through the environment, never the shell line.
@@ -95,6 +98,26 @@ layout:
 
 layout-clean:
 	rm -f build/fennel_core_magic.gds build/fennel_core_magic.log build/fennel_core.gds
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+# make curves simulates the curves into runs/curves/ (extracted core), and
+# make datasheet plots those tables and runs/mc/ into doc/ with gnuplot.
+curves: export WORKERS := $(WORKERS)
+curves:
+	@tclsh scripts/curves.tcl "$$WORKERS"
+
+datasheet: export PYTHON_EXE := $(PYTHON_EXE)
+datasheet:
+	@tclsh scripts/datasheet.tcl
+
+# ----------------------------------------------------------------------------
+# Trim register
+# ----------------------------------------------------------------------------
+# The flow runs in build/flow/ on every core that nproc gives.
+flow:
+	@tclsh flow/run_flow.tcl
 
 # ----------------------------------------------------------------------------
 # Not built yet

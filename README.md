@@ -131,6 +131,8 @@ The user's commands are make targets over Tcl scripts in `scripts/`.
     make test                                 Tcl tests, the layout, then signoff run on both configurations
     make trim-fit                             code table, target and step fit into scripts/lib/trim_table.tcl
     make runs | crossings | mc-record         the recorded runs under runs/
+    make curves WORKERS=8                     curve tables of the datasheet into runs/curves/, extracted core
+    make datasheet                            datasheet PNGs in doc/ from runs/curves/, runs/mc/ and the core GDS
 
 make trim refuses a reading outside the trim range, or one that is not a
 plain number in volts, with a message and a non-zero exit, and writes no
@@ -138,9 +140,10 @@ file. make model-check is not built yet and says so.
 
 The project needs ngspice, Tcl 8.6 with tcllib, Magic, KLayout with its
 Python module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `PDK_ROOT`, and
-`signoff`, the project's sign-off command. Only a run whose last line is
-SIGNOFF PASS is signed off. `.ci/run` installs the Debian packages that it
-uses and calls `make test`.
+`signoff`, the project's sign-off command. make datasheet also needs
+gnuplot with the pngcairo terminal (Debian package gnuplot-nox). Only a
+run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs the
+Debian packages that it uses and calls `make test`.
 
 ## 4 Documents
 
