@@ -504,3 +504,25 @@ crossing; it is listed in signoff/pending. The start-up time at the sign-off cor
 10 us ramps from 1.377/2.008/1.406 V to 1.481/1.382/1.500 V at typ, slow
 and fast, a row that stays open. The ss/bcs draw of 10.10 nA is
 unchanged and stays listed.
+
+27 AC operating point at the slow corner, 125 C, fell to the zero state
+-----------------------------------------------------------------------
+
+*Seen:* after the start-up change of section 25, the loop bench at the
+slow corner, 125 C, code 16 found no operating point in the settled
+state: the small-signal cells went to VREF 1.0 mV at both gmin values,
+and the full cells to 0.90 and 1.01 V, though the settling run ended at
+1.2196 V with every start-up node at rest. The netlist of the small-signal
+cells is the same as before the change, so the seeds alone differ.
+
+*Cause:* the operating point is a Newton solve of a circuit with three DC
+solutions, and from these seeds it left the settled one. An op with a
+keeper of 1 kOhm to the settled VREF followed by an op without it showed
+that ngspice starts each op afresh, so a first solve cannot seed the
+second.
+
+*Fix:* bench::seeded_run tries the small-signal cells once more with a
+100 MOhm keeper from VREF to its settled value. With it the op lands at
+1.21967 V (1 and 10 MOhm did too, 1 GOhm did not); the keeper then
+carries about 0.2 pA and adds 10 nS at VREF, under 0.2 % of the core's
+conductance, so the AC figures are those of the part.

@@ -292,9 +292,13 @@ proc bench::without_shorted {text} {
 # The op runs at the ngspice default gmin of 1e-12 S: at the transient's
 # 1e-15 S it did not converge from the seeds at the slow corner, 125 C,
 # where 1e-12 did (doc/failures.rst, section 13).
-proc bench::seeded_op {settled {gmin 1e-12}} {
-    join [list ".option gmin=$gmin" [nodesets $settled] \
-        ".control" "op" "let vref_op = v(VREF)" "print vref_op"] \n
+proc bench::seeded_op {settled {gmin 1e-12} {keeper 0}} {
+    set lines [list ".option gmin=$gmin" [nodesets $settled]]
+    if {$keeper} {
+        lappend lines [format "VKEEP  vkeep  0  DC %.9f" [dict get $settled vref]] \
+            "RKEEP  vkeep  VREF  100meg"
+    }
+    join [concat $lines [list ".control" "op" "let vref_op = v(VREF)" "print vref_op"]] \n
 }
 
 # The cells of an AC deck: without the shorted dummies, and without the
@@ -322,12 +326,18 @@ proc bench::small_signal_nodes {settled} {
 # seen at the slow corner, 125 C (doc/failures.rst, sections 13 and 24).
 # So the small-signal cells and then the full ones (quiet and full, file
 # paths) are each tried at gmin 1e-12 S and 1e-10 S, and the first
-# operating point in the settled state is taken.
+# operating point in the settled state is taken. Last, the small-signal
+# cells are tried with a 100 MOhm keeper from VREF to its settled value:
+# at the slow corner, 125 C, Newton left the seeds for the zero state
+# without it (doc/failures.rst, section 27). The keeper carries pA in the
+# settled state and adds 10 nS at VREF, under 0.2 % of the core's own.
 proc bench::seeded_run {name make_deck settled quiet full} {
     set failures {}
-    foreach cells [list $quiet $full] seeds [list [small_signal_nodes $settled] $settled] kind {quiet full} {
+    set quiet_nodes [small_signal_nodes $settled]
+    foreach cells [list $quiet $full $quiet] seeds [list $quiet_nodes $settled $quiet_nodes] \
+            kind {quiet full kept} keeper {0 0 1} {
         foreach gmin {1e-12 1e-10} {
-            set op_lines [seeded_op $seeds $gmin]
+            set op_lines [seeded_op $seeds $gmin $keeper]
             # the operating point alone first, the deck quitting after it:
             # a failed one is retried by every AC run of the deck, each time
             # for minutes
