@@ -8,8 +8,10 @@ VIEW    ?= sch
 SEED    ?= 7
 COUNT   ?= 40
 WORKERS ?= 8
+PARTS   ?= 10000
+DRAWS   ?= 40
 
-.PHONY: help corners test runs crossings mc-record trim-fit mc trim layout layout-clean curves datasheet flow model-check
+.PHONY: help corners test runs crossings mc-record trim-fit mc trim layout layout-clean curves datasheet flow model-check model-trim
 
 help:
 	@echo "make corners CORNER=tt VDD=3.3 VIEW=sch   temperature sweep of VREF, box TC and IDD"
@@ -24,7 +26,8 @@ help:
 	@echo "make curves WORKERS=8                     datasheet curve tables into runs/curves/"
 	@echo "make datasheet                            datasheet PNGs into doc/ from runs/curves/ and runs/mc/"
 	@echo "make flow                                 trim register through the stock OpenROAD flow, slack and violations"
-	@echo "make model-check                          not built yet"
+	@echo "make model-check CORNER=tt VIEW=sch       Verilog-A model against the transistors, -40 to 125 C"
+	@echo "make model-trim CORNER=tt VDD=3.3 SEED=7  trim yield of 10000 parts, from the model"
 
 # Arguments reach the script through the environment, never the shell line.
 corners: export CORNER := $(CORNER)
@@ -120,8 +123,23 @@ flow:
 	@tclsh flow/run_flow.tcl
 
 # ----------------------------------------------------------------------------
-# Not built yet
+# Behavioural model
 # ----------------------------------------------------------------------------
-
+# Block runs at the corner give the parameters of model/fennel_ref.va, and
+# the model is swept beside the macro at codes 0, 16 and 31. The corner's
+# own supply is used, as in sign-off, so VDD is not taken.
+model-check: export CORNER := $(CORNER)
+model-check: export VIEW   := $(VIEW)
 model-check:
-	@echo "make model-check: not built yet (the Verilog-A model and its comparison script are missing)"; exit 1
+	@tclsh scripts/model_check.tcl "$$CORNER" "$$VIEW"
+
+# Trim of many parts on the model: block runs with mismatch at DRAWS seeds
+# from SEED, parts drawn from them, each trimmed and swept.
+model-trim: export CORNER  := $(CORNER)
+model-trim: export VDD     := $(VDD)
+model-trim: export SEED    := $(SEED)
+model-trim: export PARTS   := $(PARTS)
+model-trim: export DRAWS   := $(DRAWS)
+model-trim: export WORKERS := $(WORKERS)
+model-trim:
+	@tclsh scripts/model_trim.tcl "$$CORNER" "$$VDD" "$$SEED" "$$PARTS" "$$DRAWS" "$$WORKERS"

@@ -22,7 +22,8 @@ runs)
         "tc typ" "tc slow" "tc fast" "trim typ" "psrr typ" "psrr slow" "psrr fast"
         "loop typ" "loop slow" "loop fast" "startup typ" "startup slow" "startup fast"
         "slowramp typ" "slowramp slow" "slowramp fast" "peak typ" "peak slow" "peak fast"
-        "lowvdd slow" "vddd typ" "codestep typ"
+        "lowvdd slow" "vddd typ" "codestep typ" "noise typ" "noise slow" "noise fast"
+        "regmacro typ" "regmacro slow" "regmacro fast" "model typ" "model slow" "model fast"
     )
     ;;
 crossings)

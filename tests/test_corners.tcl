@@ -134,10 +134,3 @@ test corners-make-refuses {make corners with a bad corner fails and writes nothi
     list $status [string match "*unknown corner 'tx'*" $output] \
         [expr {[glob -nocomplain -directory [file join $project build corners] *] eq $before}]
 } -result {1 1 1}
-
-test corners-make-stubs {targets not built yet fail and say so} -body {
-    lmap target {model-check} {
-        set status [catch {exec make -s -C $project $target 2>@1} output]
-        list $status [string match "*not built yet*" $output]
-    }
-} -result {{1 1}}
