@@ -54,8 +54,14 @@ The findings on normal operation are listed in the following table.
    * - O4
      - high
      - Offset below 0.1 mV systematic and 0.2 mV random (input pair area).
-     - Not built yet: make mc and the amplifier's offset run are on the
-       pending list.
+     - Offset bench over 40 samples at typ (``runs/mc/offset-typ-40.txt``,
+       extracted): random offset 0.229 mV one sigma, -0.46 to +0.61 mV.
+       The model bench's amplifier run gives the systematic offset: 53,
+       47 and 71 uV at 25 C (typ, slow, fast) and up to 104 and 141 uV at
+       125 C at typ and fast, so the systematic part exceeds 0.1 mV at the
+       hot end by up to 41 uV; no row holds it. The trim takes out the
+       25 C part, and its rise with temperature is inside the box TC
+       figures of make mc (at most 14.96 ppm/C).
    * - O5
      - medium
      - PTAT gain for zero slope at VREF; trim target referred to VREF.
@@ -107,7 +113,11 @@ The findings on limits and mode changes are listed in the following table.
    * - L5
      - high
      - make trim refuses a reading outside the range or garbled.
-     - Not built yet: make trim is on the pending list.
+     - make trim (``scripts/trim.tcl``) refuses a reading outside the
+       trim range and garbled readings (empty, a unit suffix, two
+       numbers, NaN, a comma decimal) with a message, a non-zero exit and
+       no output file; tests in ``tests/test_trim.tcl`` with cases from
+       ``tests/cases/``.
 
 3 Budgets
 ---------
@@ -125,11 +135,12 @@ The findings on budgets are listed in the following table.
    * - B1
      - high
      - Untrimmed value within 4 % of the target at every corner and sample.
-     - Not built yet: make mc is on the pending list. The trim bench in CI
-       does fail a sample whose reading lies outside the trim range, and
-       the case held: 25 of its 120 samples did, spread mostly by Q1's
-       area mismatch (doc/failures.rst, 14); trim_accuracy and
-       lowvdd_start are in signoff/pending.
+     - make mc at tt, ss and ff at 3.3 V and ss at 2.5 V, 40 samples each
+       (``runs/mc/``, extracted): every sample within -1.05 to +2.05 % of
+       the target at code 16 (sigma 5.43 to 5.44 mV), none outside the
+       trim range. The first cut had 25 of 120 trim samples outside,
+       spread mostly by Q1's area mismatch (doc/failures.rst, 14), fixed
+       by the unit-instance core (C1).
    * - B2
      - medium
      - Current budget of 18 uA.
@@ -249,18 +260,22 @@ under ``runs/mc/`` come from ``make mc``.
        has the amplifier's headroom (doc/architecture.rst, section 3).
      - ``benches/slowramp.sp`` (1 ms ramp, then a brown-out to 1.0 V):
        rows ``slowramp_start`` and ``brownout_restart`` at every corner, and
-       ``slowramp_mc`` over 8 mismatch samples at the slow corner in CI. The
-       run of all 40 samples (``make mc-record``) was not made this time,
-       to leave the cores to CI. A start at code 0
-       from the ramp fell to the zero state once (doc/failures.rst,
-       section 25); the restart path that would recover it is pending.
+       ``slowramp_mc`` over 8 mismatch samples at the slow corner in CI.
+       All 40 samples at the slow corner (``make mc-record``,
+       ``runs/mc/slowramp-slow-40.txt``, extracted) started from the 1 ms
+       ramp and restarted after the brown-out, at 1.2057 to 1.2257 V; their
+       peak during the ramp was 1.649 to 1.677 V (row peak_slow_ramp,
+       pending). A start at code 0 from the ramp fell to the zero state
+       once (doc/failures.rst, section 25); the slow latch of section 7
+       restarts a collapse within about 30 us of the release.
    * - C4
      - medium
      - Folded-cascode first stage with a 1800 um2 pair and degenerated,
        long mirrors, for under 0.25 mV of input offset (one sigma).
      - ``benches/offset.sp`` prints VTAP - VA of the running loop, the
-       amplifier's input offset, at every corner in CI (nominal sample); its
-       40-sample run (``make mc-record``) was not made this time. ``make
+       amplifier's input offset, at every corner in CI (nominal sample); over
+       40 samples at typ (``runs/mc/offset-typ-40.txt``) it is 0.229 mV one
+       sigma, -0.46 to +0.61 mV. ``make
        mc`` prints each sample's box
        TC after trim: at tt, 3.3 V, mean 6.71 ppm/C and worst 14.96 ppm/C
        (``runs/mc/mc-tt-3.3.txt``).
@@ -298,9 +313,11 @@ under ``runs/mc/`` come from ``make mc``.
        (``make crossings``): vref, range, startup and psrr pass at four of
        them (range -4.6 to -8.0 % and +5.0 to +8.7 %, psrr_1k 68.2 to
        81.2 dB). With ff devices and wcs passives (3.6 V, 125 C) the
-       start-up never releases and VREF stays at 0.947 V, and with ss
-       devices and bcs passives the start-up draws 10.10 nA; both are
-       listed in signoff/pending.
+       start-up first never released (VREF 0.947 V); since MS2 mirrors
+       the replica 1000 times it starts there in 45.4 us
+       (doc/failures.rst, 26), but the psrr bench finds no operating point
+       in the settled state there. With ss devices and bcs passives the
+       start-up draws 10.10 nA. Both are listed in signoff/pending.
    * - C8
      - low
      - The README and the datasheet state that each shifter holds its last
@@ -482,8 +499,12 @@ The following points are open.
 * A collapse after the start-up's latch has set is left only through the
   brown-out path (R1; doc/failures.rst, section 25); it is listed in
   signoff/pending.
-* The peak VREF during a 1 us or 10 us start is 1.389 V at typ, above
-  the project's 1.26 V (C2); the row is in signoff/pending.
+* The peak VREF during the start is 1.38 to 1.50 V on 1 us and 10 us
+  ramps and up to 1.67 V on a 1 ms ramp at the slow corner, above the
+  project's 1.26 V (C2); both rows are in signoff/pending.
+* The model does not cover the start-up, the level shifters without
+  VDDD or the headroom at low VDD; its output resistance is set from the
+  loop's crossover, not identified by the bench.
 * The forced-VREF sweep of R3 and the core study of doc/failures.rst,
   section 16, were scratch runs with ideal elements; they are not kept,
   and no figure of a row comes from them.

@@ -67,9 +67,10 @@ module fennel_ref(VDD, VSS, VDDD, VREF, CODE0, CODE1, CODE2, CODE3, CODE4);
     parameter real g32     = -3.631587e-7;                  // 1/K^2
     parameter real g3dd    = 9.159840e-4;                   // 1/V
 
-    // Output resistance into the load, from the loop's crossover of 280 to
-    // 460 kHz at typ into 10.2 pF. The model bench does not identify it.
-    parameter real rout    = 45e3         from (0:inf);     // Ohm
+    // Output resistance into the load, from the loop's crossover of 1.0 to
+    // 1.25 MHz at typ (runs/record/loop-typ.txt) into 10.2 pF. The model
+    // bench does not identify it.
+    parameter real rout    = 14e3         from (0:inf);     // Ohm
 
     // width of the code decode about VDDD/2
     parameter real vwidth  = 0.02         from (0:inf);     // V

@@ -1,0 +1,432 @@
+===========================================
+fennel-ref 1.2 V trimmed bandgap reference
+===========================================
+
+1 Description
+=============
+
+fennel-ref is a curvature-corrected bandgap reference for IHP SG13G2. It
+gives about 1.2 V from a 2.5 to 3.6 V supply over -40 to 125 °C, drives
+10 pF, and is trimmed once at 25 °C through a 5-bit code from the 1.2 V
+logic domain. The core is a Kuijk loop of diode-connected npn13G2 units
+(8 units of Q1 against 96 of Q2, branch A at eight times branch B's
+current). A third diode, Q3, carries a flat current I_Z = VREF/R_Z, and
+the resistor R_nl between Q3 and the PTAT string adds the T·ln T term that
+cancels the curvature of VBE. The trim tap moves the PTAT gain, so the
+one reading at 25 °C sets both the voltage and the slope.
+
+The macro is a hard block with its core drawn (23529 µm²) and signed off
+extracted. The trim register fennel_trimreg is delivered as synthesisable
+RTL for the chip's logic domain. A Verilog-A model (`model/fennel_ref.va`)
+serves system simulation.
+
+Every figure in this datasheet names the run that made it and its view:
+*extracted* means the drawn core extracted with the other blocks as
+schematics, *model* means the Verilog-A model. The sign-off corners are
+typ (tt, 3.3 V, 27 °C), slow (ss, 2.5 V, -40 °C, wcs passives) and fast
+(ff, 3.6 V, 125 °C, bcs passives).
+
+2 Block diagram
+===============
+
+The macro contains five leaf cells, as shown below. The trim register
+sits outside the macro in the VDDD domain.
+
+::
+
+              VDDD domain   |                  VDD domain
+  +---------------+         |  +------------+        +----------------+ VTAP
+  | fennel_trimreg| CODE    |  | fennel_ls  | C, CB  | fennel_trim    |-----+
+  | 5-bit, reset  |---------+->|   (x5)     |------->| 32-tap string  |     |
+  | to code 16    |         |  +------------+        +----------------+     v
+  +---------------+         |  +----------------+  VA               +-----------+
+                            |  | fennel_core    |------------------>| fennel_ea |--+--> VREF
+                            |  | Q1 x8, Q2 x96, |<------------------| amplifier,|  |
+                            |  | Q3 x8, R_nl,   |   I_Z into Q3     | pull-up,  |  |
+                            |  | string, R1, R2 |                   | V-to-I    |  |
+                            |  +----------------+                   +-----------+  |
+                            |                     fennel_startup <-----------------+
+
+3 Pins
+======
+
+The pins of the macro are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 18 56
+
+   * - Pin
+     - Type
+     - Range
+     - Function
+   * - VDD
+     - supply
+     - 2.5 to 3.6 V
+     - analog supply
+   * - VSS
+     - ground
+     - 0 V
+     - analog ground and substrate
+   * - VDDD
+     - supply
+     - 1.08 to 1.32 V
+     - level of the code inputs
+   * - VREF
+     - output
+     - about 1.2 V
+     - reference output, for 10 pF plus a gate load
+   * - CODE0 to CODE4
+     - input
+     - 0 or VDDD
+     - trim code, CODE4 the most significant bit
+
+The pins of the trim register are given in the following table. It runs
+from VDDD with the kit's standard cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Type
+     - Function
+   * - CLK
+     - input
+     - tester clock, 10 MHz (100 ns period)
+   * - RST_N
+     - input
+     - asynchronous reset, active low, sets CODE to 16
+   * - LD
+     - input
+     - load enable, TRIM is taken at the rising edge of CLK while LD is high
+   * - TRIM[4:0]
+     - input
+     - code to load
+   * - CODE[4:0]
+     - output
+     - to CODE4 to CODE0 of the macro
+
+4 Electrical characteristics
+============================
+
+The characteristics over the three sign-off corners and, where stated,
+over 40 fixed-seed mismatch samples a corner are given in the following
+table. Conditions are 10 pF on VREF and the code after trim unless the
+table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 9 9 9 9 18
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run, view
+   * - VREF at code 16, untrimmed
+     - 25 °C, 40 samples at each of tt 3.3 V, ss 3.3 V, ss 2.5 V, ff 3.3 V
+     - 1.1928
+     - 1.2097
+     - 1.2301
+     - V
+     - runs/mc/, extracted
+   * - Spread of VREF at code 16
+     - one sigma, each of those sets
+     - 5.43
+     -
+     - 5.44
+     - mV
+     - runs/mc/, extracted
+   * - VREF after trim
+     - 25 °C, the same 160 samples
+     - 1.2029
+     - 1.2054
+     - 1.2078
+     - V
+     - runs/mc/, extracted
+   * - Error after trim
+     - from the 1.205390 V target, the same samples
+     - -0.204
+     -
+     - +0.203
+     - %
+     - runs/mc/, extracted
+   * - Error after trim
+     - 10000 parts a corner (tt 3.3 V, ss 2.5 V, ff 3.6 V)
+     - -0.218
+     -
+     - +0.207
+     - %
+     - runs/model/, model
+   * - Box TC after trim
+     - -40 to 125 °C, 3.3 V, nominal part at each corner
+     - 3.28
+     - 5.19
+     - 5.19
+     - ppm/°C
+     - runs/record/tc-*.txt, extracted
+   * - Box TC after trim
+     - -40 to 125 °C, 3.3 V, 160 samples
+     - 3.18
+     - 6.2
+     - 14.96
+     - ppm/°C
+     - runs/mc/, extracted
+   * - Trim step
+     - code 15 to 16, typ
+     -
+     - 4.85
+     -
+     - mV
+     - runs/record/codestep-typ.txt, extracted
+   * - Trim range, code 0
+     - from code 16, three corners
+     - -7.99
+     - -5.99
+     - -4.63
+     - %
+     - runs/record/range-*.txt, extracted
+   * - Trim range, code 31
+     - from code 16, three corners
+     - +5.03
+     - +6.53
+     - +8.73
+     - %
+     - runs/record/range-*.txt, extracted
+   * - Line regulation
+     - 2.5 to 3.6 V, 25 °C, tt / ss / ff devices
+     - 184
+     - 330
+     - 933
+     - µV/V
+     - runs/record/noise-*.txt, extracted
+   * - PSRR at 1 kHz
+     - VDD through 10 Ω, three corners
+     - 61.4
+     - 79.1
+     -
+     - dB
+     - runs/record/psrr-*.txt, extracted
+   * - PSRR at 100 kHz
+     - the same
+     - 41.2
+     - 43.2
+     -
+     - dB
+     - runs/record/psrr-*.txt, extracted
+   * - Supply current
+     - typ, 3.3 V, 27 °C
+     -
+     - 27.5
+     - 33 (limit)
+     - µA
+     - runs/record/iq-typ.txt, extracted
+   * - Phase margin
+     - -40 and 125 °C, codes 0, 16, 31, three corners
+     - 68.9
+     - 72.3
+     -
+     - °
+     - runs/record/loop-*.txt, extracted
+   * - Start-up time
+     - 10 µs ramp, to 0.1 %, three corners
+     -
+     - 36.5
+     - 41.5
+     - µs
+     - runs/record/startup-*.txt, extracted
+   * - Start-up current after settling
+     - three corners
+     -
+     - 8.6
+     - 8.8
+     - nA
+     - runs/record/startup-*.txt, extracted
+   * - Peak VREF during the start
+     - 1 µs and 10 µs ramps, three corners
+     - 1.382
+     - 1.481
+     - 1.500
+     - V
+     - runs/record/peak-*.txt, extracted
+   * - Peak VREF during the start
+     - 1 ms ramp, three corners
+     - 1.235
+     - 1.385
+     - 1.666
+     - V
+     - runs/record/slowramp-*.txt, extracted
+   * - Amplifier input offset
+     - one sigma, 40 samples, typ
+     -
+     - 0.229
+     -
+     - mV
+     - runs/mc/offset-typ-40.txt, extracted
+   * - Load
+     - on VREF
+     -
+     - 10
+     -
+     - pF
+     -
+
+5 Trim
+======
+
+The trim target is **1.205390 V** at 25 °C. It is the voltage at which the
+typical core's slope over -40 to 125 °C is zero, taken from the typical
+sweeps of the fit (`scripts/lib/trim_table.tcl`, written by
+`make trim-fit`).
+
+A tester trims each part with one reading:
+
+1. Power the part at 3.3 V and 25 °C. With RST_N low the register holds
+   code 16, which is also the code of the level shifters while VDDD is
+   absent.
+2. Read VREF after at least 200 µs.
+3. Give the reading to the trim procedure (`make trim VREF25=1.2134`).
+   It prints the code and the expected trimmed VREF. It predicts the
+   part's VREF at each code from the one reading, with steps scaled by
+   the part's own PTAT share, fitted from mismatch runs at all three
+   corners (worst prediction error 0.090 %). A reading outside the trim
+   range, or one that is not a plain number in volts, is refused.
+4. Load the code: TRIM set, LD high for one rising edge of CLK.
+
+A code step is about 4.85 mV (0.40 %) at the middle of the range. The range
+is -5.95 % to +6.48 % of the code-16 value at typ (`runs/curves/vref_code-typ.txt`,
+extracted), and at least -4.6 % and +5.0 % at every corner and crossing.
+
+The spread before and after trim from `make mc` is shown below
+(`doc/mc_spread.png`, extracted).
+
+.. image:: mc_spread.png
+
+VREF against code at typ is shown below (`doc/vref_code.png`, extracted).
+
+.. image:: vref_code.png
+
+VREF against temperature after trim at the three corners is shown below
+(`doc/vref_temp.png`, extracted).
+
+.. image:: vref_temp.png
+
+6 Start-up, supplies and load
+=============================
+
+The start-up needs no enable. It releases once node A of the core
+conducts, VREF has passed a detector and the supply has the amplifier's
+headroom, and then draws less than 10 nA. If the loop falls back to zero
+within about 30 µs of the release, the start-up runs again. A collapse
+later than that, for example after a supply dip short of a brown-out, is
+left only when VDD falls far enough to reset the start-up (a dip to 1 V
+for 100 µs does). The peak VREF during the start exceeds 1.26 V on fast
+and on 1 ms ramps; the next stage must tolerate VREF up to VDD for a few
+microseconds after power-up.
+
+With VDDD absent at power-up, every level shifter rests so that the code
+is 16. When VDDD is lost after a code was loaded, each shifter holds its
+last state, so the trimmed code is kept until VDD itself goes. When VDDD
+then returns, the register must be loaded again, because it resets to 16.
+
+VREF on 1 µs, 10 µs and 1 ms supply ramps at typ is shown below
+(`doc/startup.png`, extracted).
+
+.. image:: startup.png
+
+The supply rejection at the three corners is shown below
+(`doc/psrr.png`, extracted), and the loop gain and phase at -40 and
+125 °C below it (`doc/loop.png`, extracted).
+
+.. image:: psrr.png
+
+.. image:: loop.png
+
+7 Noise
+=======
+
+The output noise comes from ngspice's .noise analysis of the running
+state at typ, code 16, with the poly resistors checked to make their
+thermal noise (`benches/noise_bench.tcl`, the rppd ratio to 4kTR is
+printed as rppd_noise_ratio). It is an estimate: the kit's flicker noise
+parameters set the 0.1 to 10 Hz figure.
+
+The noise figures are given in the following table, at code 16 with
+10 pF on VREF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 12 18
+
+   * - Parameter
+     - typ
+     - slow
+     - fast
+     - Unit
+     - Run, view
+   * - Output noise density at 1 kHz
+     - 536
+     - 475
+     - 649
+     - nV/√Hz
+     - runs/record/noise-*.txt, extracted
+   * - Output noise, 0.1 to 10 Hz
+     - 20.4
+     - 16.9
+     - 25.9
+     - µV rms
+     - runs/record/noise-*.txt, extracted
+
+The noise is high for a reference of this voltage because the core runs
+at a few microamperes with megaohm resistors, and the PTAT gain of about
+7.6 multiplies the noise of the ΔVBE pair and of the amplifier's input.
+An ADC that needs less should filter VREF.
+
+8 Layout
+========
+
+The drawn core is shown below (`doc/layout.png`). It is DRC- and
+LVS-clean in its own sign-off configuration (`signoff/fennel_core.toml`),
+23529 µm², with the npn array in common centroid inside a ring of dummies
+and every ratio resistor an interleaved rppd unit. The amplifier, trim
+segment, level shifters and start-up are schematics with estimated wire
+loads.
+
+.. image:: layout.png
+
+9 Behavioural model
+===================
+
+model/fennel_ref.va gives VREF from the core's own equations: a VBE law
+of the unit npn13G2 with its slope and curvature, the ΔVBE of the 8 and
+96 unit arrays scaled by the tap's gain at the applied code, the R_nl
+term of Q3, the amplifier's offset, and the supply's effect through the
+offset and Q3's current. Each code bit is decoded from its voltage with a
+smooth step, and VREF settles into its load through the output
+resistance. The parameters come from block runs at the corner (the unit
+npn, the arrays, the resistors, the trim segment and the amplifier), never
+from a run of the whole macro and never from committed numbers.
+
+The model against the transistors over -40 to 125 °C at codes 0, 16 and
+31 (none used by the fit) is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - Run
+   * - Largest difference in VREF
+     - 0.19
+     - 0.22
+     - 0.16
+     - model bench (signoff), mV
+
+The model does not model the start-up, the level shifters' rest and hold
+without VDDD, or the headroom at low VDD.
