@@ -44,11 +44,7 @@ if {$ratio < 0.9 || $ratio > 1.5} {
 # Running state
 # ----------------------------------------------------------------------------
 set settled [bench::settle noise_settle $cells 16 $vdd]
-set text [bench::read_file $cells]
-set quiet [file join [bench::folder] cells_small_signal.spice]
-bench::write_file $quiet [bench::small_signal_cells $text]
-set full [file join [bench::folder] cells_without_dummies.spice]
-bench::write_file $full [bench::without_shorted $text]
+lassign [bench::ac_cells $cells] quiet full
 
 # ----------------------------------------------------------------------------
 # Noise density and 0.1 to 10 Hz

@@ -526,3 +526,35 @@ second.
 1.21967 V (1 and 10 MOhm did too, 1 GOhm did not); the keeper then
 carries about 0.2 pA and adds 10 nS at VREF, under 0.2 % of the core's
 conductance, so the AC figures are those of the part.
+
+28 Model missed the hot end and both ends of the VBE law
+---------------------------------------------------------
+
+*Seen:* the first model, fitted from block runs of the unit npn13G2, missed
+the transistors by 0.8 mV at -40 and 125 C, and turned up at 125 C less
+than the macro did.
+
+*Cause:* the kit's emission coefficient has a temperature coefficient, so
+a VBE law with a constant n bends the wrong way at both ends, and each
+npn unit leaks about 3 % of a 3 nA unit's current to the substrate at
+125 C, which the law counted as junction current.
+
+*Fix:* the law carries a factor (1 + nft dT), and each unit's substrate
+current is fitted separately as an Arrhenius term from the same block run
+and taken off the junction current. model.err_mv is now 0.19, 0.22 and
+0.16 mV at typ, slow and fast.
+
+29 The register froze inside ngspice on a second analysis
+---------------------------------------------------------
+
+*Seen:* a d_cosim deck with a ``.tran`` card and ``run`` in its control
+block ran the transient twice; in the second, the register's outputs
+stayed at their first values and d_cosim only warned ("can not be
+reused", "mismatched XSPICE/co-simulator input counts").
+
+*Cause:* the Icarus process behind d_cosim runs once and is spent after
+the first analysis.
+
+*Fix:* the decks give the stop time with ``.csparam`` and run one ``tran``
+from the control block, and the logic and regmacro benches fail on either
+warning in the log.

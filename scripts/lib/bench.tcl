@@ -311,6 +311,34 @@ proc bench::small_signal_cells {text} {
     without_instances fennel_startup X* [without_shorted $text]
 }
 
+# The two cell files of a seeded AC run, written into the run folder from
+# the cells file: the small-signal cells and the cells without the shorted
+# dummies. Returns their paths, quiet first.
+proc bench::ac_cells {cells} {
+    set text [read_file $cells]
+    set quiet [file join [folder] cells_small_signal.spice]
+    write_file $quiet [small_signal_cells $text]
+    set full [file join [folder] cells_without_dummies.spice]
+    write_file $full [without_shorted $text]
+    list $quiet $full
+}
+
+# Supply rejection deck at code 16, VDD through 10 Ohm, with the measures
+# at 1 kHz and 100 kHz; extra lines follow the measures. The seeded
+# operating point's lines and the cells come last, as seeded_run gives them.
+proc bench::psrr_deck {vdd extra op_lines cells} {
+    join [concat [list [preamble "supply rejection" $cells 16] \
+        "VSUP   vdd_s  0  DC $vdd AC 1" \
+        "RSUP   vdd_s  VDD  10" \
+        "VSUPD  VDDD   0  DC {vddd}" \
+        $op_lines \
+        "ac dec 20 10 10meg" \
+        "let rejection = -db(v(VREF)/v(VDD))" \
+        "meas ac psrr_1k_db find rejection at=1k" \
+        "meas ac psrr_100k_db find rejection at=100k"] \
+        $extra [list ".endc" ".end"]] \n
+}
+
 # The settled nodes less the start-up's own, which the AC deck lacks.
 proc bench::small_signal_nodes {settled} {
     dict filter $settled script {node volts} {

@@ -116,32 +116,15 @@ proc curve::prepare {folder job} {
 # Supply rejection
 # ----------------------------------------------------------------------------
 
-proc curve::psrr_deck {vdd op_lines cells} {
-    join [list [bench::preamble "supply rejection against frequency" $cells 16] \
-        "VSUP   vdd_s  0  DC $vdd AC 1" \
-        "RSUP   vdd_s  VDD  10" \
-        "VSUPD  VDDD   0  DC {vddd}" \
-        $op_lines \
-        "ac dec 20 10 10meg" \
-        "let rejection = -db(v(VREF)/v(VDD))" \
-        "meas ac psrr_1k_db find rejection at=1k" \
-        "meas ac psrr_100k_db find rejection at=100k" \
-        "wrdata psrr.txt rejection" \
-        ".endc" ".end"] \n
-}
-
 # Rows {frequency dB} at code 16, VDD through 10 Ohm.
 proc curve::psrr {folder job} {
     set cells [prepare $folder $job]
     set vdd [dict get $job corner vdd]
     set settled [bench::settle psrr_settle $cells 16 $vdd]
 
-    set text [bench::read_file $cells]
-    set quiet [file join $folder cells_small_signal.spice]
-    bench::write_file $quiet [bench::small_signal_cells $text]
-    set full [file join $folder cells_without_dummies.spice]
-    bench::write_file $full [bench::without_shorted $text]
-    set values [bench::seeded_run psrr_ac [list curve::psrr_deck $vdd] $settled $quiet $full]
+    lassign [bench::ac_cells $cells] quiet full
+    set values [bench::seeded_run psrr_ac \
+        [list bench::psrr_deck $vdd [list "wrdata psrr.txt rejection"]] $settled $quiet $full]
 
     set rows [lmap row [measure::read_table [file join $folder psrr.txt]] {lrange $row 0 1}]
     dict create rows $rows figures [dict create \
