@@ -443,7 +443,7 @@ extracted core, at the nominal sample unless a mismatch set is named.
        about 0.5 V for a few us at 2.5 V, a fast step to 3.6 V, or a
        load step could take the loop to zero with Y set. No fix yet.
      - Not run: no dip bench exists. Kept in signoff/pending
-       (restart_from_zero). The brown-out row (1 V for 100 us) is met at
+       (design:restart_from_zero). The brown-out row (1 V for 100 us) is met at
        the three corners (slowramp bench).
    * - R2
      - high

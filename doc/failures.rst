@@ -476,7 +476,7 @@ starts again. Seed 106 at ff, 3.3 V now falls at 24 us as before, is
 restarted at 25 us and settles at 1.209 V by 40 us; ``make mc CORNER=ff
 VDD=3.3`` finds no sample without a start-up (0 of 40, before 5). A
 collapse after Y is set is still left only through the brown-out path
-(signoff/pending, restart_from_zero).
+(signoff/pending, design:restart_from_zero).
 
 26 No release with ff devices and wcs passives
 ----------------------------------------------

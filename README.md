@@ -13,8 +13,10 @@ steps, so a one-point trim at 25 °C also restores the slope.
 
 Every analog block is transistors from the kit. The core (fennel_core) is
 drawn by a Magic script and every bench of the macro simulates it
-extracted. The trim register, the behavioural model and the datasheet are
-not built yet and are listed in `signoff/pending`.
+extracted. The trim register fennel_trimreg (`rtl/`) runs in the 1.2 V
+logic domain and goes through the kit's stock OpenROAD flow (`flow/`). A
+Verilog-A model (`model/fennel_ref.va`) takes its parameters from block
+runs at each corner. The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -47,6 +49,10 @@ The ports of the top subcircuit fennel_ref are given in the following table.
 | VREF | output | about 1.2 V | reference, for 10 pF and a 0.2 pF gate |
 | CODE0 to CODE4 | input | VDDD levels | trim code |
 
+An integrator places the macro from its xschem symbol
+`sch/fennel_ref.sym`, whose pins follow this table, beside the SPICE top
+`sch/fennel_ref.sp`.
+
 With VDDD absent at power-up, every level shifter rests so that the code
 is 16. When VDDD is lost after the code was loaded, each shifter holds its
 last state, so the trimmed code is kept until VDD itself goes.
@@ -64,62 +70,87 @@ others are hand-written.
 | fennel_ea | PMOS pair into a folded cascode, PMOS pull-up and cascoded NMOS sink, the V-to-I for I_Z and its copies |
 | fennel_startup | bounded pull-up, kick and steal until Q1 conducts, VREF is up and VDD has the amplifier's headroom, then a few nA |
 
+The trim register fennel_trimreg (`rtl/fennel_trimreg.sv`) holds CODE in
+the VDDD domain. RST_N low sets it asynchronously to 16, and TRIM is
+loaded at a rising edge of CLK while LD is high. The tester clock is
+10 MHz; its 100 ns period is stated once, in `flow/fennel_trimreg.sdc`,
+with a 5 % derate for the flow's slow and fast corners.
+
 The drawn core is shown below (`doc/layout.png`, from `layout/plot_core.py`).
 
 ![fennel_core layout](doc/layout.png)
 
 ## 2 Results
 
-The figures below come from one `signoff run signoff/fennel_ref.toml` on
-a clean clone of this tree (`.ci/run`), with fennel_core extracted and the
-other blocks as schematics, over the three corners (typ: tt, 3.3 V, 27 C;
-slow: ss, 2.5 V, -40 C, wcs passives; fast: ff, 3.6 V, 125 C, bcs
-passives). Rows with samples ran fixed-seed mismatch. The make mc figures
-are from `runs/mc/`. signoff's own table of the run is
-`runs/signoff/fennel_ref-table.md` and its output `runs/signoff/ci-local.txt`
-(3471 s of wall time on 8 cores, shared part of the time with make mc);
-rows still open are in `signoff/pending`.
+The figures below come from the recorded runs under `runs/` and from one
+clean-clone `.ci/run` of commit 5eb4bc0 (1861 s of wall time on 8 cores,
+beside a few record runs), whose output is `runs/signoff/ci-local.txt`
+and whose table is `runs/signoff/fennel_ref-table.md`. Every macro bench
+simulates fennel_core
+extracted and the other blocks as schematics, at the three sign-off
+corners (typ: tt, 3.3 V, 27 °C; slow: ss, 2.5 V, -40 °C, wcs passives;
+fast: ff, 3.6 V, 125 °C, bcs passives). Rows with samples ran fixed-seed
+mismatch. `runs/record/` holds one run of each bench at each corner
+(`make runs`), `runs/mc/` the mismatch sets (`make mc-record`),
+`runs/crossings/` the corners between the sign-off corners (`make
+crossings`), `runs/curves/` the datasheet's curves (`make curves`) and
+`runs/model/` the model's records. Rows still open are in
+`signoff/pending`, which CI prints.
 
 The binding rows and their figures are given in the following table.
 
-| Row | Limit | Figure over corners and samples | Status |
-|---|---|---|---|
-| vref_typical, vref_corners | 1.17 to 1.23 V typ, 1.14 to 1.26 V | 1.2097 typ, 1.2136 slow, 1.2060 fast | met |
-| tc_box, 3.3 V, after trim | at most 30 ppm/°C | 5.19 typ, 4.54 slow, 3.28 fast | met |
-| trim_accuracy, 40 samples a corner, 25 °C | within ±0.3 % | 119 of 120 from -0.209 to +0.200 %; one fast sample did not start | missed, pending |
-| lowvdd_start, 40 samples, slow | at most 2 mV | at most 0.022 mV | met (the run asked for as_printed, since added) |
-| psrr_1k | at least 55 dB | 79.1 typ, 78.9 slow, 61.4 fast | met |
-| phase_margin, -40 and 125 °C, codes 0, 16, 31 | at least 50° | 68.9 to 78.7° (slow at 125 °C: 74.4°, from a later run of the bench alone) | met |
-| startup, 10 µs ramp | at most 50 µs | 32.5 typ, 36.1 slow, 39.5 fast | met |
-| supply_current, typ | at most 33 µA | 27.5 µA | met |
-| psrr_100k (stretch) | at least 40 dB | 43.2 typ, 41.2 slow, 47.6 fast | met |
-| tc_typical (stretch) | at most 15 ppm/°C | 5.19 | met |
+| Row | Limit | Figure over corners and samples | Run | Status |
+|---|---|---|---|---|
+| vref_typical, vref_corners | 1.17 to 1.23 V typ, 1.14 to 1.26 V | 1.2097 typ, 1.2136 slow, 1.2060 fast | record, CI | met |
+| tc_box, 3.3 V, after trim | at most 30 ppm/°C | 5.19 typ, 4.54 slow, 3.28 fast | record | met |
+| trim_accuracy, 40 samples a corner, 25 °C | within ±0.3 % | 120 of 120 from -0.209 to +0.200 % | CI | met |
+| lowvdd_start, 40 samples, slow | at most 2 mV | at most 0.022 mV | CI | met |
+| psrr_1k | at least 55 dB | 79.1 typ, 78.9 slow, 61.4 fast | record | met |
+| phase_margin, -40 and 125 °C, codes 0, 16, 31 | at least 50° | 71.7 to 78.7 typ, 68.9 to 74.4 slow, 69.3 to 78.0 fast | record | met |
+| startup, 10 µs ramp | at most 50 µs | 36.5 typ, 41.5 slow, 39.6 fast | record | met |
+| supply_current, typ | at most 33 µA | 27.5 µA | record | met |
+| model_match | at most 1 mV | 0.16 to 0.22 mV over the three corners | CI | met |
+| logic_bench, logic_reset | 0 failures, 0 unknowns | 0 of 35 checks failed, 0 unknowns | CI | met |
+| flow_routing, flow_setup, flow_hold | 0, at least 0 ns | 0 violations; worst slack 59.5 ns setup and 0.187 ns hold over the slow and fast corners | CI | met |
+| psrr_100k (stretch) | at least 40 dB | 43.2 typ, 41.2 slow, 47.6 fast | record | met |
+| tc_typical (stretch) | at most 15 ppm/°C | 5.19 | record | met |
 
 The project's own rows are given in the following table.
 
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| peak_fast_ramp, 1 µs and 10 µs ramps | at most 1.26 V | 1.377 typ, 2.008 slow, 1.406 fast | missed, pending |
-| peak_slow_ramp, 1 ms ramp | at most 1.26 V | 1.386 typ, 1.667 slow, 1.234 fast | missed, pending |
-| slowramp_start, brownout_restart | 1.14 to 1.26 V | 1.2060 to 1.2136 V | met |
-| slowramp_mc, 8 samples, slow | 1.14 to 1.26 V | 1.2107 to 1.2141 V | met |
-| startup_inject, startup_draw | at most 10 nA | at most 0.072 and 8.82 nA | met |
-| trim_range_low, trim_range_high | at most -3 %, at least +3 % | -4.63 to -7.99 %, +5.03 to +8.73 % | met |
-| vddd_absent, vddd_rest, vddd_lost_hold | at most 1 mV | at most 0.010 mV | met |
-| vddd_late, code_step | at most one step | at most 0.86 and 0.074 steps | met |
-| iz_flat | within ±5 % | -2.87 to -2.95 % | met |
-| rnl_current | at most 10 % of I_Z | at most 7.78 % | met |
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| register_macro: register in Icarus driving the transistor macro | at most 0.5 step | 0 steps at typ, slow and fast | CI | met |
+| q3_supply: Q3's current per volt of VDD | within ±4545 ppm/V | 903 to 937 ppm/V | CI | met |
+| peak_fast_ramp, 1 µs and 10 µs ramps | at most 1.26 V | 1.481 typ, 1.382 slow, 1.500 fast | record | missed, pending |
+| peak_slow_ramp, 1 ms ramp | at most 1.26 V | 1.385 typ, 1.666 slow, 1.235 fast | record | missed, pending |
+| slowramp_start, brownout_restart | 1.14 to 1.26 V | 1.2060 to 1.2136 V | record | met |
+| slowramp_mc, 8 samples, slow | 1.14 to 1.26 V | 1.2105 to 1.2141 V; all 40 in runs/mc: 1.2057 to 1.2257 V | CI, record | met |
+| startup_inject, startup_draw | at most 10 nA | at most 0.072 and 8.82 nA | record | met |
+| trim_range_low, trim_range_high | at most -3 %, at least +3 % | -4.63 to -7.99 %, +5.03 to +8.73 % | record | met |
+| vddd_absent, vddd_rest, vddd_lost_hold | at most 1 mV | at most 0.009 mV | CI | met |
+| vddd_late, code_step | at most one step | at most 0.85 and 0.074 steps | CI | met |
+| iz_flat | within ±5 % | -2.87 to -2.95 % | record | met |
+| rnl_current | at most 10 % of I_Z | at most 7.78 % | record | met |
 
 make mc at 25 °C, extracted core, seeds 101 to 140, is summarised in the
-following table.
+following table (`runs/mc/`).
 
 | Corner | Sigma at code 16 | Error after trim | Worst box TC after trim | Not started |
 |---|---|---|---|---|
 | tt, 3.3 V | 5.43 mV | -0.204 to +0.197 % | 14.96 ppm/°C | 0 |
 | ss, 3.3 V | 5.44 mV | -0.165 to +0.191 % | 12.06 ppm/°C | 0 |
-| ff, 3.3 V | 5.50 mV (35 started) | -0.182 to +0.203 % | 12.66 ppm/°C | 5 |
+| ff, 3.3 V | 5.43 mV | -0.182 to +0.203 % | 12.66 ppm/°C | 0 |
 | ss, 2.5 V | 5.44 mV | -0.164 to +0.192 % | 12.05 ppm/°C | 0 |
 
+make model-trim trims 10000 parts a corner on the model, each part drawn
+from block runs with mismatch (`runs/model/`). Every part trims within
+-0.218 to +0.207 % (tt 3.3 V, ss 2.5 V, ff 3.6 V), and the worst box TC
+after trim is 22.5 ppm/°C; these figures come from the model, which has
+no start-up.
+
+The user's make targets took from 11 s (make layout) and 153 s (make
+curves) to 718 s (make mc at one corner) and 3128 s (make mc-record, six
+sets) on 8 cores; each target's wall time is in `runs/make-times.txt`.
 ## 3 Commands
 
 The user's commands are make targets over Tcl scripts in `scripts/`.
@@ -133,20 +164,28 @@ The user's commands are make targets over Tcl scripts in `scripts/`.
     make runs | crossings | mc-record         the recorded runs under runs/
     make curves WORKERS=8                     curve tables of the datasheet into runs/curves/, extracted core
     make datasheet                            datasheet PNGs in doc/ from runs/curves/, runs/mc/ and the core GDS
+    make model-check CORNER=tt                model parameters from block runs, model and transistors side by side
+    make model-trim CORNER=tt VDD=3.3         trim of 10000 parts drawn from block mismatch runs, on the model
+    make flow                                 trim register through the stock OpenROAD flow, slack and violations
 
 make trim refuses a reading outside the trim range, or one that is not a
 plain number in volts, with a message and a non-zero exit, and writes no
-file. make model-check is not built yet and says so.
+file. make corners, make mc, make model-check, make model-trim and make
+curves refuse an unknown corner or a garbled argument the same way, and
+change nothing.
 
-The project needs ngspice, Tcl 8.6 with tcllib, Magic, KLayout with its
-Python module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `PDK_ROOT`, and
-`signoff`, the project's sign-off command. make datasheet also needs
+The project needs ngspice (with d_cosim), Tcl 8.6 with tcllib, Magic,
+KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog, OpenVAF,
+Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, the IHP
+SG13G2 PDK under `PDK_ROOT`, and `signoff`, the project's sign-off
+command. make datasheet also needs
 gnuplot with the pngcairo terminal (Debian package gnuplot-nox). Only a
 run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs the
 Debian packages that it uses and calls `make test`.
 
 ## 4 Documents
 
+- `doc/datasheet.rst` is the datasheet, with its plots in `doc/`.
 - `doc/architecture.rst` holds the design as built and each change from
   the first plan.
 - `doc/design_review.rst` holds the review findings and the bench or run
