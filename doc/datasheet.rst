@@ -167,7 +167,7 @@ table says otherwise.
      - 5.19
      - 5.19
      - ppm/°C
-     - runs/record/tc-*.txt, extracted
+     - ``runs/record/tc-*.txt``, extracted
    * - Box TC after trim
      - -40 to 125 °C, 3.3 V, 160 samples
      - 3.18
@@ -188,35 +188,35 @@ table says otherwise.
      - -5.99
      - -4.63
      - %
-     - runs/record/range-*.txt, extracted
+     - ``runs/record/range-*.txt``, extracted
    * - Trim range, code 31
      - from code 16, three corners
      - +5.03
      - +6.53
      - +8.73
      - %
-     - runs/record/range-*.txt, extracted
+     - ``runs/record/range-*.txt``, extracted
    * - Line regulation
      - 2.5 to 3.6 V, 25 °C, tt / ss / ff devices
      - 184
      - 330
      - 933
      - µV/V
-     - runs/record/noise-*.txt, extracted
+     - ``runs/record/noise-*.txt``, extracted
    * - PSRR at 1 kHz
      - VDD through 10 Ω, three corners
      - 61.4
      - 79.1
      -
      - dB
-     - runs/record/psrr-*.txt, extracted
+     - ``runs/record/psrr-*.txt``, extracted
    * - PSRR at 100 kHz
      - the same
      - 41.2
      - 43.2
      -
      - dB
-     - runs/record/psrr-*.txt, extracted
+     - ``runs/record/psrr-*.txt``, extracted
    * - Supply current
      - typ, 3.3 V, 27 °C
      -
@@ -230,35 +230,35 @@ table says otherwise.
      - 72.3
      -
      - °
-     - runs/record/loop-*.txt, extracted
+     - ``runs/record/loop-*.txt``, extracted
    * - Start-up time
      - 10 µs ramp, to 0.1 %, three corners
      -
      - 36.5
      - 41.5
      - µs
-     - runs/record/startup-*.txt, extracted
+     - ``runs/record/startup-*.txt``, extracted
    * - Start-up current after settling
      - three corners
      -
      - 8.6
      - 8.8
      - nA
-     - runs/record/startup-*.txt, extracted
+     - ``runs/record/startup-*.txt``, extracted
    * - Peak VREF during the start
      - 1 µs and 10 µs ramps, three corners
      - 1.382
      - 1.481
      - 1.500
      - V
-     - runs/record/peak-*.txt, extracted
+     - ``runs/record/peak-*.txt``, extracted
    * - Peak VREF during the start
      - 1 ms ramp, three corners
      - 1.235
      - 1.385
      - 1.666
      - V
-     - runs/record/slowramp-*.txt, extracted
+     - ``runs/record/slowramp-*.txt``, extracted
    * - Amplifier input offset
      - one sigma, 40 samples, typ
      -
@@ -330,7 +330,8 @@ microseconds after power-up.
 With VDDD absent at power-up, every level shifter rests so that the code
 is 16. When VDDD is lost after a code was loaded, each shifter holds its
 last state, so the trimmed code is kept until VDD itself goes. When VDDD
-then returns, the register must be loaded again, because it resets to 16.
+then returns, the register must be reset and loaded again, because its
+state is lost with VDDD.
 
 VREF on 1 µs, 10 µs and 1 ms supply ramps at typ is shown below
 (`doc/startup.png`, extracted).
@@ -372,13 +373,13 @@ The noise figures are given in the following table, at code 16 with
      - 475
      - 649
      - nV/√Hz
-     - runs/record/noise-*.txt, extracted
+     - ``runs/record/noise-*.txt``, extracted
    * - Output noise, 0.1 to 10 Hz
      - 20.4
      - 16.9
      - 25.9
      - µV rms
-     - runs/record/noise-*.txt, extracted
+     - ``runs/record/noise-*.txt``, extracted
 
 The noise is high for a reference of this voltage because the core runs
 at a few microamperes with megaohm resistors, and the PTAT gain of about

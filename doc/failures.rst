@@ -194,7 +194,7 @@ grows with the square of the stack's length.
 
 *Fix:* MCL back to 1:300 (four l=90u). Settling is 15.0, 19.1 and
 18.5 us (typ, slow, fast) for 6.3, 5.6 and 7.1 nA drawn after the start
-(runs/schematic/startup-*.txt).
+(``runs/schematic/startup-*.txt``).
 
 
 12 Transient stopped in the HBTs with the detector sink at 1:300
@@ -387,7 +387,7 @@ current is steep in G, drives VREF up until the loop recovers.
 *Fix, in part:* G is held on a diode with a resistor-set current while X
 is high, so the pull-up cannot run open before the release, and the steal
 of Q3's current ends once Q1 conducts. The peak fell to 2.42 V; three
-recorded attempts (runs/attempts/peak_fast_ramp-*.txt) did not bring it
+recorded attempts (``runs/attempts/peak_fast_ramp-*.txt``) did not bring it
 under 1.26 V, and the rows stay in signoff/pending.
 
 23 Operating point stopped on the extracted core's dummies
@@ -483,7 +483,7 @@ collapse after Y is set is still left only through the brown-out path
 
 *Seen:* at the crossing of ff devices with wcs passives, 3.6 V and 125 C,
 the vref, range, startup and psrr benches all found VREF at 0.947 V from
-the ramp (runs/crossings/*-ff_wcs.txt). At ss devices with bcs passives,
+the ramp (``runs/crossings/*-ff_wcs.txt``). At ss devices with bcs passives,
 2.5 V and -40 C, the start-up drew 10.10 nA after settling.
 
 *Cause:* a transient with the start-up's nodes showed X at 1.3 V, half
