@@ -83,9 +83,9 @@ The drawn core is shown below (`doc/layout.png`, from `layout/plot_core.py`).
 ## 2 Results
 
 The figures below come from the recorded runs under `runs/` and from one
-clean-clone `.ci/run` of commit 5eb4bc0 (1861 s of wall time on 8 cores,
-beside a few record runs), whose output is `runs/signoff/ci-local.txt`
-and whose table is `runs/signoff/fennel_ref-table.md`. Every macro bench
+clean-clone `.ci/run` of commit 8298629 (1924 s of wall time on 8 cores),
+whose output is `runs/signoff/ci-local.txt` and whose table is
+`runs/signoff/fennel_ref-table.md`. Every macro bench
 simulates fennel_core
 extracted and the other blocks as schematics, at the three sign-off
 corners (typ: tt, 3.3 V, 27 °C; slow: ss, 2.5 V, -40 °C, wcs passives;
