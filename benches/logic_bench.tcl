@@ -83,11 +83,7 @@ proc logic::cosim {folder} {
     set deck [bench::read_file [project_file benches/logic/trimreg_cosim.sp]]
     set log [bench::run trimreg_cosim $deck]
 
-    # A second analysis in one ngspice process finds the Icarus run spent,
-    # and d_cosim then only warns while its outputs stay where they were.
-    if {[regexp -line {^.*(?:mismatched XSPICE/co-simulator|can not be reused).*$} $log line]} {
-        error "d_cosim did not run the register: [string trim $line]"
-    }
+    bench::cosim_ran $log
     set values [bench::values $log]
 
     set table {}

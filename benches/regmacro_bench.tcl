@@ -1,9 +1,9 @@
 # ----------------------------------------------------------------------------
 # regmacro_bench.tcl  Trim register driving the transistor macro
 # ----------------------------------------------------------------------------
-# fennel_trimreg runs in Icarus through d_cosim and drives CODE through
-# 10 kOhm at VDDD levels. It is reset to code 16 during the ramp, then loads
-# 31 and 0. A second run drives the same codes at the same times from the
+# fennel_trimreg runs in Icarus through d_cosim and drives CODE through lv
+# buffers from VDDD and 10 kOhm. It is reset to code 16 during the ramp,
+# then loads 31 and 0. A second run drives the same codes at the same times from the
 # bench's sources, and each phase's VREF is judged against it in trim steps.
 
 source [file join [file dirname [info script]] .. scripts lib bench.tcl]
@@ -44,14 +44,6 @@ proc regmacro::stimulus {} {
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-proc regmacro::supplies {vdd} {
-    join [list \
-        "VSUP   vdd_s   0  PWL(0 0 10u $vdd)" \
-        "RSUP   vdd_s   VDD  1" \
-        "VSUPD  vddd_s  0  PWL(0 0 10u {vddd})" \
-        "RSUPD  vddd_s  VDDD  10"] \n
-}
-
 proc regmacro::measures {} {
     variable windows
     variable stop
@@ -89,7 +81,7 @@ proc regmacro::register_deck {cells vdd} {
         ".include [bench::setting SIGNOFF_HEADER]" \
         ".include $cells" \
         ".include [file join $bench::root benches macro.sp]" \
-        [supplies $vdd] \
+        [bench::ramped_supplies $vdd] \
         "" \
         "VCLK   clk_s  0  PWL([clock_points])" \
         "RCLK   clk_s  clk_a  50" \
@@ -124,7 +116,7 @@ proc regmacro::static_deck {cells vdd} {
         ".include [bench::setting SIGNOFF_HEADER]" \
         ".include $cells" \
         ".include [file join $bench::root benches macro.sp]" \
-        [supplies $vdd]]
+        [bench::ramped_supplies $vdd]]
     for {set bit 0} {$bit < 5} {incr bit} {
         set level [expr {$bit == 4 ? "{vddd}" : 0}]
         set points [list 0 0 10u $level]
@@ -163,9 +155,7 @@ proc regmacro::main {} {
     bench::write_file [file join $folder regmacro_stimulus.txt] [stimulus]
 
     set log [bench::run regmacro_register [register_deck $cells $vdd]]
-    if {[regexp -line {^.*(?:mismatched XSPICE/co-simulator|can not be reused).*$} $log line]} {
-        error "d_cosim did not run the register: [string trim $line]"
-    }
+    bench::cosim_ran $log
     set driven [bench::values $log]
     set static [bench::values [bench::run regmacro_static [static_deck $cells $vdd]]]
 

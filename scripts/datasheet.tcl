@@ -4,6 +4,8 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] lib bench.tcl]
+
 namespace eval datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable plot [file join $root scripts datasheet.gp]
@@ -23,19 +25,6 @@ namespace eval datasheet {
         mc-ss-2.5 "ss, 2.5 V"
     }
     variable images {vref_temp vref_code mc_spread psrr loop startup layout}
-}
-
-proc datasheet::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc datasheet::write_file {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
 }
 
 # ----------------------------------------------------------------------------
@@ -61,7 +50,7 @@ proc datasheet::curve_table {name} {
     if {![file isfile $path]} {
         error "missing runs/curves/$name.txt (make curves)"
     }
-    set lines [split [string trim [read_file $path]] \n]
+    set lines [split [string trim [bench::read_file $path]] \n]
     if {![string match "# make curves, corner *" [lindex $lines 0]] ||
         ![regexp {^# \S} [lindex $lines 2]]} {
         error "runs/curves/$name.txt does not begin with the header and figures of make curves"
@@ -87,7 +76,7 @@ proc datasheet::mc_table {name {folder ""}} {
     if {![file isfile $path]} {
         error "missing runs/mc/$name.txt (make mc-record)"
     }
-    set text [read_file $path]
+    set text [bench::read_file $path]
     if {![regexp -line {^trim target\s*=\s*([0-9.]+) V} $text -> target]} {
         error "runs/mc/$name.txt gives no trim target"
     }
@@ -145,7 +134,7 @@ proc datasheet::spread {path} {
         }
         lappend tics [format {"%s\n%d of %d started" %d} $label $started [llength $rows] $index]
     }
-    write_file $path [join $lines \n]
+    bench::write_file $path [join $lines \n]
     join $tics ", "
 }
 

@@ -146,6 +146,15 @@ proc bench::fault {text} {
     string trim [lindex $found 0]
 }
 
+# Fails when a d_cosim run left the register idle. A second analysis in one
+# ngspice process finds the Icarus run spent, and d_cosim then only warns
+# while its outputs stay where they were.
+proc bench::cosim_ran {log} {
+    if {[regexp -line {^.*(?:mismatched XSPICE/co-simulator|can not be reused).*$} $log line]} {
+        error "d_cosim did not run the register: [string trim $line]"
+    }
+}
+
 # Every 'name = number' line of a log, the last value winning.
 proc bench::values {text} {
     set found {}
