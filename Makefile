@@ -11,18 +11,18 @@ WORKERS ?= 8
 PARTS   ?= 10000
 DRAWS   ?= 40
 
-.PHONY: help corners test runs crossings mc-record trim-fit mc trim layout layout-clean curves datasheet flow model-check model-trim
+.PHONY: FORCE help corners test runs crossings mc-record trim-fit mc trim layout layout-clean curves datasheet flow model-check model-trim
 
 help:
 	@echo "make corners CORNER=tt VDD=3.3 VIEW=sch   temperature sweep of VREF, box TC and IDD"
-	@echo "make test                                 Tcl tests, the core layout, then signoff run on both configurations"
+	@echo "make test                                 Tcl tests, the drawn blocks, then signoff run on every configuration"
 	@echo "make runs                                 recorded bench runs into runs/record/"
 	@echo "make crossings                            shortest benches at the crossings into runs/crossings/"
 	@echo "make mc-record                            make mc at every corner and the 40-sample sets into runs/mc/"
 	@echo "make mc CORNER=ss VDD=2.5 SEED=7          mismatch set of 40, trimmed, spread and box TC"
 	@echo "make trim VREF25=1.2134                   trim code from one reading at 25 C"
 	@echo "make trim-fit                             code table, target and step fit into scripts/lib/trim_table.tcl"
-	@echo "make layout                               core GDS into build/fennel_core.gds"
+	@echo "make layout                               GDS of every drawn block into build/"
 	@echo "make curves WORKERS=8                     datasheet curve tables into runs/curves/"
 	@echo "make datasheet                            datasheet PNGs into doc/ from runs/curves/ and runs/mc/"
 	@echo "make flow                                 trim register through the stock OpenROAD flow, slack and violations"
@@ -82,25 +82,31 @@ trim-fit:
 	@tclsh scripts/fit_trim.tcl "$$WORKERS"
 
 # ----------------------------------------------------------------------------
-# Core layout
+# Drawn blocks
 # ----------------------------------------------------------------------------
-# Magic draws the core, EXTBlock is added over the rppd row (Magic writes
-# none), and the project's own rule check (LU.b, wide-line space) runs on
-# the result. Paths stay relative, so a copied build folder is used.
+# Magic draws each block from layout/CELL.tcl in build/, EXTBlock is added
+# over its rppd (Magic writes none), and the project's own rule check
+# (LU.b, wide-line space) runs on the result. Every block is drawn anew on
+# each call. Paths stay relative, so a copied build folder is used.
 MAGICRC    ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+DRAWN      := fennel_core fennel_trim fennel_ls
 
-layout:
+layout: $(DRAWN:%=build/%.gds)
+
+build/%.gds: layout/%.tcl FORCE
 	@mkdir -p build
-	@rm -f build/fennel_core_magic.gds build/fennel_core.gds
-	@cd build && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/fennel_core.tcl > fennel_core_magic.log 2>&1 \
-		|| { tail -20 fennel_core_magic.log; exit 1; }
-	@test -s build/fennel_core_magic.gds || { tail -20 build/fennel_core_magic.log; exit 1; }
-	@$(PYTHON_EXE) layout/extblock.py build/fennel_core_magic.gds build/fennel_core.gds
-	@$(PYTHON_EXE) scripts/layout_rules.py build/fennel_core.gds
+	@rm -f build/$*_magic.gds $@
+	@cd build && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/$*.tcl > $*_magic.log 2>&1 \
+		|| { tail -20 $*_magic.log; exit 1; }
+	@test -s build/$*_magic.gds || { tail -20 build/$*_magic.log; exit 1; }
+	@$(PYTHON_EXE) layout/extblock.py build/$*_magic.gds $@
+	@$(PYTHON_EXE) scripts/layout_rules.py $@
 
 layout-clean:
-	rm -f build/fennel_core_magic.gds build/fennel_core_magic.log build/fennel_core.gds
+	rm -f $(foreach cell,$(DRAWN),build/$(cell)_magic.gds build/$(cell)_magic.log build/$(cell).gds)
+
+FORCE:
 
 # ----------------------------------------------------------------------------
 # Datasheet

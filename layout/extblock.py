@@ -39,7 +39,9 @@ def region(pair):
 bodies = region(POLYRES)
 resistors = (region(GATPOLY) + bodies).merged().interacting(bodies)
 if resistors.is_empty():
-    sys.exit("extblock: no rppd found")
+    layout.write(sys.argv[2])
+    print("extblock: no rppd, copied unchanged")
+    sys.exit(0)
 
 grow = int(round(GROW_UM / layout.dbu))
 block = resistors.sized(grow).merged()
