@@ -37,13 +37,15 @@ corners:
 	@tclsh scripts/corners.tcl "$$CORNER" "$$VDD" "$$VIEW"
 
 # Every step runs, and the pending list is printed, whatever each returns.
-# The core's GDS is built from its script before either sign-off.
+# Every drawn block's GDS is built from its script before the sign-offs.
 test:
 	@status=0; \
 	tclsh tests/run.tcl || status=1; \
 	$(MAKE) -s layout || status=1; \
-	signoff run signoff/fennel_core.toml || status=1; \
-	signoff run signoff/fennel_ref.toml || status=1; \
+	for config in signoff/*.toml; do \
+		case "$$config" in *.limits.toml) continue ;; esac; \
+		signoff run "$$config" || status=1; \
+	done; \
 	cat signoff/pending; \
 	exit $$status
 
