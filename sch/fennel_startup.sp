@@ -40,6 +40,11 @@ XMYP   Y     PB    VDD   VDD  sg13_hv_pmos w=0.3u l=4u  ng=1 as=0.1p ad=0.1p ps=
 XMYN   Y     X     VSS   VSS  sg13_hv_nmos w=4u   l=1u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; beats MYP while X is high
 XCY    Y     VSS   cap_cmim w=20u l=15u                                                            ; about 0.45 pF, Y low at power-up and set some 30 us after the release
 
+* A collapse of VREF after Y has set would leave X's only pull-up, MWC, at
+* zero with I_Z. CVY couples the fall of VREF into Y (0.6 of it), so Y drops
+* below MWO's threshold, the chain lifts X and MYN resets the latch.
+XCVY   Y     VREF  cap_cmim w=22u l=22u                                                            ; about 0.7 pF
+
 * ----------------------------------------------------------------------------
 * Sense, core conducting and input stage headroom
 * ----------------------------------------------------------------------------
