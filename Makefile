@@ -11,7 +11,7 @@ WORKERS ?= 8
 PARTS   ?= 10000
 DRAWS   ?= 40
 
-.PHONY: FORCE help corners test runs crossings mc-record trim-fit mc trim layout layout-clean curves datasheet flow model-check model-trim
+.PHONY: FORCE help corners test runs crossings mc-record trim-fit mc trim layout extract layout-clean curves datasheet flow model-check model-trim
 
 help:
 	@echo "make corners CORNER=tt VDD=3.3 VIEW=sch   temperature sweep of VREF, box TC and IDD"
@@ -23,6 +23,7 @@ help:
 	@echo "make trim VREF25=1.2134                   trim code from one reading at 25 C"
 	@echo "make trim-fit                             code table, target and step fit into scripts/lib/trim_table.tcl"
 	@echo "make layout                               GDS of every drawn block into build/"
+	@echo "make extract                              extracted netlist of every drawn block into build/extracted/"
 	@echo "make curves WORKERS=8                     datasheet curve tables into runs/curves/"
 	@echo "make datasheet                            datasheet PNGs into doc/ from runs/curves/ and runs/mc/"
 	@echo "make flow                                 trim register through the stock OpenROAD flow, slack and violations"
@@ -30,10 +31,14 @@ help:
 	@echo "make model-trim CORNER=tt VDD=3.3 SEED=7  trim yield of 10000 parts, from the model"
 
 # Arguments reach the script through the environment, never the shell line.
+# The script checks them before anything is built. With VIEW=ext the drawn
+# blocks are then drawn and extracted anew (EXTRACT, under Drawn blocks).
 corners: export CORNER := $(CORNER)
 corners: export VDD    := $(VDD)
 corners: export VIEW   := $(VIEW)
 corners:
+	@tclsh scripts/corners.tcl check "$$CORNER" "$$VDD" "$$VIEW"
+	@if [ "$$VIEW" = ext ]; then $(EXTRACT); fi
 	@tclsh scripts/corners.tcl "$$CORNER" "$$VDD" "$$VIEW"
 
 # Every step runs, and the pending list is printed, whatever each returns.
@@ -63,7 +68,7 @@ mc-record:
 	@bash scripts/record_runs.sh mc
 
 # Mismatch set and trim. Arguments reach the scripts through the
-# environment, never the shell line.
+# environment, never the shell line, and are checked as for make corners.
 mc: export CORNER  := $(CORNER)
 mc: export VDD     := $(VDD)
 mc: export SEED    := $(SEED)
@@ -71,6 +76,8 @@ mc: export VIEW    := $(VIEW)
 mc: export COUNT   := $(COUNT)
 mc: export WORKERS := $(WORKERS)
 mc:
+	@tclsh scripts/mc.tcl check "$$CORNER" "$$VDD" "$$SEED" "$$VIEW" "$$COUNT" "$$WORKERS"
+	@if [ "$$VIEW" = ext ]; then $(EXTRACT); fi
 	@tclsh scripts/mc.tcl "$$CORNER" "$$VDD" "$$SEED" "$$VIEW" "$$COUNT" "$$WORKERS"
 
 trim: export VREF25 := $(VREF25)
@@ -94,7 +101,11 @@ MAGICRC    ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 DRAWN      := fennel_core fennel_trim fennel_ls
 
+EXTRACTED  := $(DRAWN:%=build/extracted/%.spice)
+
 layout: $(DRAWN:%=build/%.gds)
+
+extract: $(EXTRACTED)
 
 build/%.gds: layout/%.tcl FORCE
 	@mkdir -p build
@@ -105,18 +116,32 @@ build/%.gds: layout/%.tcl FORCE
 	@$(PYTHON_EXE) layout/extblock.py build/$*_magic.gds $@
 	@$(PYTHON_EXE) scripts/layout_rules.py $@
 
+# The netlist that signoff's macro benches simulate, from the macro's own
+# configuration. Its logs go to build/extract/CELL/, because the default
+# folder is the one that signoff run empties and reports into.
+build/extracted/%.spice: build/%.gds
+	@signoff extract signoff/fennel_ref.toml $* --out build/extract/$* --to build/extracted
+
 layout-clean:
-	rm -f $(foreach cell,$(DRAWN),build/$(cell)_magic.gds build/$(cell)_magic.log build/$(cell).gds)
+	rm -f $(foreach cell,$(DRAWN),build/$(cell)_magic.gds build/$(cell)_magic.log build/$(cell).gds) $(EXTRACTED)
 
 FORCE:
+
+# Shell step of the targets that take the extracted view: every drawn block
+# drawn and extracted, with the build's output in build/extract.log.
+EXTRACT = mkdir -p build && echo "drawing and extracting $(DRAWN) (build/extract.log)" && \
+	{ $(MAKE) --no-print-directory extract > build/extract.log 2>&1 || { tail -20 build/extract.log; exit 1; }; }
 
 # ----------------------------------------------------------------------------
 # Datasheet
 # ----------------------------------------------------------------------------
-# make curves simulates the curves into runs/curves/ (extracted core), and
-# make datasheet plots those tables and runs/mc/ into doc/ with gnuplot.
+# make curves simulates the curves into runs/curves/ with the drawn blocks
+# extracted, and make datasheet plots those tables and runs/mc/ into doc/
+# with gnuplot.
 curves: export WORKERS := $(WORKERS)
 curves:
+	@tclsh scripts/curves.tcl check "$$WORKERS"
+	@$(EXTRACT)
 	@tclsh scripts/curves.tcl "$$WORKERS"
 
 datasheet: export PYTHON_EXE := $(PYTHON_EXE)
@@ -139,6 +164,8 @@ flow:
 model-check: export CORNER := $(CORNER)
 model-check: export VIEW   := $(VIEW)
 model-check:
+	@tclsh scripts/model_check.tcl check "$$CORNER" "$$VIEW"
+	@if [ "$$VIEW" = ext ]; then $(EXTRACT); fi
 	@tclsh scripts/model_check.tcl "$$CORNER" "$$VIEW"
 
 # Trim of many parts on the model: block runs with mismatch at DRAWS seeds

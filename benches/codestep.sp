@@ -12,10 +12,11 @@ RSUPD  vddd_s  VDDD  10
 * ----------------------------------------------------------------------------
 * 15 to 16 with the MSB first at tfirst (through 31), back to 15 at once at
 * tback, and 15 to 16 with the MSB last at tlast (through 0); the control
-* block repeats these times. The skew is that of the routed register at its
-* slow corner (build/flow, OpenSTA), where CODE0 to CODE4 leave the flops
-* within 0.16 ns of each other, so 0.04 ns a bit.
-.param tskew  = 0.04n
+* block repeats these times. The bits change 0.16 ns apart, 0.64 ns from
+* the first to the last, four times the skew of the routed register at its
+* slow corner (0.16 ns from the earliest to the latest CODE output,
+* flow/output_skew.tcl), to cover the chip's routing of the five lines.
+.param tskew  = 0.16n
 .param tfirst = 150u
 .param tback  = 200u
 .param tlast  = 250u

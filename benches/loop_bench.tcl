@@ -44,11 +44,8 @@ set cells [file join $folder cells_probed.spice]
 set probed [bench::edited_cells fennel_ea $edits $probes]
 bench::write_file $cells ".param vzmain=0 izmain=0 vzvi=0 izvi=0\n$probed"
 
-# the AC decks leave out the shorted dummies, and first the start-up too
-set quiet [file join $folder cells_small_signal.spice]
-bench::write_file $quiet ".param vzmain=0 izmain=0 vzvi=0 izvi=0\n[bench::small_signal_cells $probed]"
-set full [file join $folder cells_without_dummies.spice]
-bench::write_file $full ".param vzmain=0 izmain=0 vzvi=0 izvi=0\n[bench::without_shorted $probed]"
+# the AC decks take the whole circuit, less only the shorted dummies
+set ac [bench::ac_cells $cells]
 
 # One loop at a time: voltage injection, then current injection.
 proc loop_runs {prefix vname iname} {
@@ -76,13 +73,13 @@ alterparam $iname=0
 # Settled state, then four AC runs, at one code
 # ----------------------------------------------------------------------------
 proc loop_at {code} {
-    global cells vdd quiet full
+    global cells vdd ac
     # codes 0 and 31 sit 5 % from the middle: the window is the typical
     # table's value at the code, +/-5 %
     set expected [lindex $trim::table $code]
     set window [list [format %.4f [expr {$expected * 0.95}]] [format %.4f [expr {$expected * 1.05}]]]
     set settled [bench::settle loop_settle_$code $cells $code $vdd $window]
-    bench::seeded_run loop_ac_$code [list ac_deck $code] $settled $quiet $full
+    bench::seeded_run loop_ac_$code [list ac_deck $code] $settled $ac
 }
 
 proc ac_deck {code op_lines cells} {

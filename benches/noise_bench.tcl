@@ -44,7 +44,7 @@ if {$ratio < 0.9 || $ratio > 1.5} {
 # Running state
 # ----------------------------------------------------------------------------
 set settled [bench::settle noise_settle $cells 16 $vdd]
-lassign [bench::ac_cells $cells] quiet full
+set ac [bench::ac_cells $cells]
 
 # ----------------------------------------------------------------------------
 # Noise density and 0.1 to 10 Hz
@@ -64,30 +64,46 @@ proc noise_deck {vdd op_lines cells} {
         ".endc" \
         ".end"] \n
 }
-set values [bench::seeded_run noise [list noise_deck $vdd] $settled $quiet $full]
+set values [bench::seeded_run noise [list noise_deck $vdd] $settled $ac]
 puts [format "noise_1k_nv = %.1f" [bench::value $values noise_1k_nv]]
 puts [format "noise_lf_uv = %.3f" [bench::value $values noise_lf_uv]]
 
 # ----------------------------------------------------------------------------
 # Line regulation, 2.5 to 3.6 V at 25 C
 # ----------------------------------------------------------------------------
+# Two sweeps start at the settled supply, up to 3.65 V and down to 2.45 V,
+# so the first point of each is the seeded operating point. One sweep from
+# 2.45 V started from a fresh op there, which stopped at typ with
+# "Transient op failed" at every gmin.
 proc line_deck {vdd op_lines cells} {
-    join [list [bench::preamble "line regulation" $cells 16] \
+    set lines [list [bench::preamble "line regulation" $cells 16] \
         "VSUP   VDD    0  DC $vdd" \
         "VSUPD  VDDD   0  DC {vddd}" \
         ".option temp=25" \
         $op_lines \
-        "dc VSUP 2.45 3.65 0.05" \
-        "meas dc vref_low find v(VREF) at=2.5" \
-        "meas dc vref_high find v(VREF) at=3.6" \
-        "meas dc vref_max max v(VREF) from=2.5 to=3.6" \
-        "meas dc vref_min min v(VREF) from=2.5 to=3.6" \
-        "let line_uv_per_v = (vref_high - vref_low)/1.1*1e6" \
-        "let line_span_uv = (vref_max - vref_min)*1e6" \
-        "print line_uv_per_v line_span_uv" \
-        ".endc" \
-        ".end"] \n
+        "dc VSUP $vdd 3.65 0.05" \
+        "meas dc vref_high find v(VREF) at=3.6"]
+    if {$vdd < 3.6} {
+        lappend lines "meas dc up_max max v(VREF) from=$vdd to=3.6" \
+            "meas dc up_min min v(VREF) from=$vdd to=3.6"
+    }
+    lappend lines "dc VSUP $vdd 2.45 -0.05" \
+        "meas dc vref_low find v(VREF) at=2.5"
+    if {$vdd > 2.5} {
+        lappend lines "meas dc down_max max v(VREF) from=2.5 to=$vdd" \
+            "meas dc down_min min v(VREF) from=2.5 to=$vdd"
+    }
+    join [concat $lines [list ".endc" ".end"]] \n
 }
-set values [bench::seeded_run line [list line_deck $vdd] $settled $quiet $full]
-puts [format "line_uv_per_v = %.2f" [bench::value $values line_uv_per_v]]
-puts [format "line_span_uv = %.2f" [bench::value $values line_span_uv]]
+set values [bench::seeded_run line [list line_deck $vdd] $settled $ac]
+
+set extremes [list [bench::value $values vref_high] [bench::value $values vref_low]]
+foreach name {up_max up_min down_max down_min} {
+    if {[dict exists $values $name]} {
+        lappend extremes [dict get $values $name]
+    }
+}
+set high [bench::value $values vref_high]
+set low [bench::value $values vref_low]
+puts [format "line_uv_per_v = %.2f" [expr {($high - $low) / 1.1 * 1e6}]]
+puts [format "line_span_uv = %.2f" [expr {([tcl::mathfunc::max {*}$extremes] - [tcl::mathfunc::min {*}$extremes]) * 1e6}]]

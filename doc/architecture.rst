@@ -114,10 +114,27 @@ once, and the chain's 0.1 uA flows until then. If the loop rings down
 into the zero state in that time, node A falls, the series pull-down of
 X opens and X rises on the chain, which resets Y and repeats the start.
 Any of the three sensors re-arms the start-up in this way, and each
-re-arm starts Y's delay again. Once Y is set, X's only pull-up is the
-1:600 copy of I_Z, which is zero in the zero state, so a later collapse
-stays at VREF 0 V until VDD falls far enough to reset Y (the brown-out
-row takes VDD to 1 V for 100 us) or is cycled.
+re-arm starts Y's delay again.
+
+Once Y is set, X's only pull-up is the 1:600 copy of I_Z, which is zero
+in the zero state, so the first start-up kept a later collapse of VREF
+at 0 V until VDD fell far enough to reset Y. A capacitor CVY (cap_cmim,
+about 0.7 pF) now runs from VREF to Y. With CY it couples about 0.6 of a
+fall of VREF into Y, so a fast collapse of VREF from 1.2 V takes Y from
+VDD to below the threshold of X's enable MWO. The chain then lifts X,
+MYN pulls Y to ground and the start repeats. In the running state CVY
+carries no current. A short of VREF to ground, a supply dip deep enough
+to stop the loop and an ESD event on VREF pull VREF down faster than
+MYP (37 nA) can recharge Y through CVY and CY (1.15 pF, about
+32 mV/us). A slower collapse is not caught by CVY: at typ, a fall of
+1.2 V in 4 us restarts the part and a fall in 12 us does not
+(``benches/collapse.sp``, runs/record/collapse-typ.txt). It is caught
+only if VDD falls low enough to reset Y, as before. With CVY, Y sets
+about 55 us after the release (85 us after the start of the 10 us ramp
+at typ). The recovery from dips of VDD to 0, 0.7 and 1.5 V for 5 us and
+from a 10 us short of VREF through 10 Ohm is judged at every corner by
+project rows (``dip_vdd0``, ``dip_vdd07``, ``dip_vdd15`` and
+``short_vref``, VREF back within 0.1 % in at most 100 us).
 
 4 V-to-I and the copies of I_Z
 ------------------------------

@@ -15,14 +15,17 @@ the resistor R_nl between Q3 and the PTAT string adds the T·ln T term that
 cancels the curvature of VBE. The trim tap moves the PTAT gain, so the
 one reading at 25 °C sets both the voltage and the slope.
 
-The macro is a hard block with its core drawn (23529 µm²) and signed off
-extracted. The trim register fennel_trimreg is delivered as synthesisable
+The macro is a hard block. Its core, trim tree and level shifters are
+drawn (section 8) and signed off extracted. The trim register fennel_trimreg is delivered as synthesisable
 RTL for the chip's logic domain. A Verilog-A model (`model/fennel_ref.va`)
 serves system simulation.
 
 Every figure in this datasheet names the run that made it and its view:
-*extracted* means the drawn core extracted with the other blocks as
-schematics, *model* means the Verilog-A model. The sign-off corners are
+*extracted* means the three drawn cells (core, trim tree and level
+shifters) extracted with the amplifier and the start-up as schematics,
+*core extracted* means a record made before the trim tree and the level
+shifters were drawn, with only the core extracted, and *model* means the
+Verilog-A model. The sign-off corners are
 typ (tt, 3.3 V, 27 °C), slow (ss, 2.5 V, -40 °C, wcs passives) and fast
 (ff, 3.6 V, 125 °C, bcs passives).
 
@@ -132,28 +135,28 @@ table says otherwise.
      - 1.2097
      - 1.2301
      - V
-     - runs/mc/, extracted
+     - runs/mc/, core extracted
    * - Spread of VREF at code 16
      - one sigma, each of those sets
      - 5.43
      -
      - 5.44
      - mV
-     - runs/mc/, extracted
+     - runs/mc/, core extracted
    * - VREF after trim
      - 25 °C, the same 160 samples
      - 1.2029
      - 1.2054
      - 1.2078
      - V
-     - runs/mc/, extracted
+     - runs/mc/, core extracted
    * - Error after trim
      - from the 1.205390 V target, the same samples
      - -0.204
      -
      - +0.203
      - %
-     - runs/mc/, extracted
+     - runs/mc/, core extracted
    * - Error after trim
      - 10000 parts a corner (tt 3.3 V, ss 2.5 V, ff 3.6 V)
      - -0.218
@@ -174,7 +177,7 @@ table says otherwise.
      - 6.2
      - 14.96
      - ppm/°C
-     - runs/mc/, extracted
+     - runs/mc/, core extracted
    * - Trim step
      - code 15 to 16, typ
      -
@@ -198,22 +201,22 @@ table says otherwise.
      - ``runs/record/range-*.txt``, extracted
    * - Line regulation
      - 2.5 to 3.6 V, 25 °C, tt / ss / ff devices
-     - 184
-     - 330
-     - 933
+     - 15.5
+     - 47.3
+     - 114.6
      - µV/V
      - ``runs/record/noise-*.txt``, extracted
    * - PSRR at 1 kHz
      - VDD through 10 Ω, three corners
      - 61.4
-     - 79.1
+     - 79.8
      -
      - dB
      - ``runs/record/psrr-*.txt``, extracted
    * - PSRR at 100 kHz
      - the same
-     - 41.2
-     - 43.2
+     - 42.5
+     - 44.8
      -
      - dB
      - ``runs/record/psrr-*.txt``, extracted
@@ -226,8 +229,8 @@ table says otherwise.
      - runs/record/iq-typ.txt, extracted
    * - Phase margin
      - -40 and 125 °C, codes 0, 16, 31, three corners
-     - 68.9
-     - 72.3
+     - 70.1
+     - 73.2
      -
      - °
      - ``runs/record/loop-*.txt``, extracted
@@ -235,7 +238,14 @@ table says otherwise.
      - 10 µs ramp, to 0.1 %, three corners
      -
      - 36.5
-     - 41.5
+     - 41.4
+     - µs
+     - ``runs/record/startup-*.txt``, extracted
+   * - Start-up time at 2.5 V
+     - 10 µs ramp, to 0.1 %, 125 °C, tt, ss and ff
+     -
+     - 50.4
+     - 55.7
      - µs
      - ``runs/record/startup-*.txt``, extracted
    * - Start-up current after settling
@@ -247,15 +257,15 @@ table says otherwise.
      - ``runs/record/startup-*.txt``, extracted
    * - Peak VREF during the start
      - 1 µs and 10 µs ramps, three corners
-     - 1.382
-     - 1.481
+     - 1.385
+     - 1.482
      - 1.500
      - V
      - ``runs/record/peak-*.txt``, extracted
    * - Peak VREF during the start
      - 1 ms ramp, three corners
      - 1.235
-     - 1.385
+     - 1.386
      - 1.666
      - V
      - ``runs/record/slowramp-*.txt``, extracted
@@ -265,7 +275,7 @@ table says otherwise.
      - 0.229
      -
      - mV
-     - runs/mc/offset-typ-40.txt, extracted
+     - runs/mc/offset-typ-40.txt, core extracted
    * - Load
      - on VREF
      -
@@ -296,6 +306,15 @@ A tester trims each part with one reading:
    range, or one that is not a plain number in volts, is refused.
 4. Load the code: TRIM set, LD high for one rising edge of CLK.
 
+The five code lines must reach the macro within 2 ns of each other. A
+step of the code from 15 to 16 with the bits 0.16 or 0.5 ns apart moves
+VREF by no more than 0.05 of a step outside the band between the two
+codes, but with the bits 2 ns apart (8 ns from the first to the last) the
+tree passes through codes 31 and 0 long enough to pull VREF down by
+36 mV (``runs/review/codestep-skew.txt``, extracted). The register's own
+outputs leave within 0.16 ns of each other at its slow corner
+(``runs/review/register-skew.txt``).
+
 A code step is about 4.85 mV (0.40 %) at the middle of the range. The range
 is -5.95 % to +6.48 % of the code-16 value at typ (`runs/curves/vref_code-typ.txt`,
 extracted), and at least -4.6 % and +5.0 % at every corner and crossing.
@@ -320,12 +339,55 @@ VREF against temperature after trim at the three corners is shown below
 The start-up needs no enable. It releases once node A of the core
 conducts, VREF has passed a detector and the supply has the amplifier's
 headroom, and then draws less than 10 nA. If the loop falls back to zero
-within about 30 µs of the release, the start-up runs again. A collapse
-later than that, for example after a supply dip short of a brown-out, is
-left only when VDD falls far enough to reset the start-up (a dip to 1 V
-for 100 µs does). The peak VREF during the start exceeds 1.26 V on fast
-and on 1 ms ramps; the next stage must tolerate VREF up to VDD for a few
-microseconds after power-up.
+before the start-up's latch has set (about 55 µs after the release), the
+start-up runs again. After that, a fast fall of VREF re-arms it through
+CVY: a short of VREF, a fall of 1.2 V within 4 µs at typ (1 µs at slow)
+and a dip of VDD to 0 V of 100 ns or more restart the part. A slower
+collapse with the latch set stays at zero until VDD falls far enough to
+reset the latch (a dip to 1 V for 100 µs does). At 2.5 V the start takes
+up to 55.7 µs (ss, 125 °C) against the 50 µs met at 3.3 and 3.6 V. The
+peak VREF during the start and on a restart exceeds 1.26 V, so the next
+stage must tolerate VREF up to VDD for a few microseconds after power-up
+or a restart.
+
+The recovery after supply dips and shorts of VREF is given in the
+following table, as the time for VREF to come back within 0.1 % of its
+settled value after the end of the event.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 8 16
+
+   * - Event
+     - typ
+     - slow
+     - fast
+     - Unit
+     - Run, view
+   * - VDD to 0 V for 5 µs, 1 µs edges
+     - 20.9
+     - 23.1
+     - 21.6
+     - µs
+     - ``runs/record/dip-*.txt``, extracted
+   * - VDD to 0.7 V for 5 µs
+     - 14.8
+     - 15.6
+     - 13.0
+     - µs
+     - ``runs/record/dip-*.txt``, extracted
+   * - VDD to 1.5 V for 5 µs
+     - 8.5
+     - 9.5
+     - 9.9
+     - µs
+     - ``runs/record/dip-*.txt``, extracted
+   * - VREF shorted through 10 Ω for 10 µs
+     - 14.4
+     - 29.2
+     - 20.2
+     - µs
+     - ``runs/record/dip-*.txt``, extracted
 
 With VDDD absent at power-up, every level shifter rests so that the code
 is 16. When VDDD is lost after a code was loaded, each shifter holds its
@@ -334,7 +396,11 @@ then returns, the register must be reset and loaded again, because its
 state is lost with VDDD.
 
 VREF on 1 µs, 10 µs and 1 ms supply ramps at typ is shown below
-(`doc/startup.png`, extracted).
+(`doc/startup.png`, extracted). The same three starts at slow and fast
+are tabulated in ``runs/curves/startup-slow-*.txt`` and
+``runs/curves/startup-fast-*.txt`` (extracted); on the 10 µs ramp they
+settle in 36.5, 41.4 and 39.5 µs and peak at 1.482, 1.385 and 1.499 V at
+typ, slow and fast.
 
 .. image:: startup.png
 
@@ -389,12 +455,37 @@ An ADC that needs less should filter VREF.
 8 Layout
 ========
 
-The drawn core is shown below (`doc/layout.png`). It is DRC- and
-LVS-clean in its own sign-off configuration (`signoff/fennel_core.toml`),
-23529 µm², with the npn array in common centroid inside a ring of dummies
-and every ratio resistor an interleaved rppd unit. The amplifier, trim
-segment, level shifters and start-up are schematics with estimated wire
-loads.
+Three of the five leaf cells are drawn, each by its own Magic script under
+``layout/`` and each DRC- and LVS-clean in its own sign-off configuration.
+Every macro bench simulates the three extracted. The drawn cells are given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 22 46
+
+   * - Cell
+     - Script
+     - Area
+     - Layout
+   * - fennel_core
+     - ``layout/fennel_core.tcl``
+     - 23529 µm² (174.9 × 134.53 µm)
+     - npn array in common centroid inside a ring of dummies, every ratio
+       resistor an interleaved rppd unit
+   * - fennel_trim
+     - ``layout/fennel_trim.tcl``
+     - 3896.7 µm² (84.4 × 46.17 µm)
+     - 33 rppd units of one size in one row with dummy ends, the switch
+       tree in a regular array on the same pitch, gate lines kept off the
+       tap and node wires behind VSS shields
+   * - fennel_ls
+     - ``layout/fennel_ls.tcl``
+     - 184.65 µm² (18.3 × 10.09 µm)
+     - one level shifter, placed five times by the macro
+
+The amplifier and the start-up are schematics with estimated wire loads.
+The drawn core is shown below (``doc/layout.png``).
 
 .. image:: layout.png
 

@@ -2,7 +2,9 @@ Design review
 =============
 
 The architecture was reviewed twice before and during the first circuit,
-the first cut once more (section 5), and the changed plan once (section 6).
+the first cut once more (section 5), the changed plan once (section 6),
+the start-up's latch change (section 7), the closed specification
+(section 8) and the re-arm of the latch (section 9).
 The findings of the first review ("fennel-ref design review of the
 architecture", sections 1 to 3) carry its IDs (O ordinary operation, L
 limits and mode changes, B budgets). The four cases of the second review
@@ -491,17 +493,220 @@ extracted core, at the nominal sample unless a mismatch set is named.
      - Paragraph and netlist comments rewritten (doc/architecture.rst,
        section 3).
 
-8 Not checked yet
------------------
+8 Review of the closed specification
+------------------------------------
+
+The findings D1 to D9 came from a reading of the netlists and reruns of
+the recorded peaks, with the core extracted. The runs named in the table
+were made afterwards with fennel_core, fennel_trim and fennel_ls
+extracted and the amplifier and the start-up as schematics, at the
+nominal sample unless a mismatch set is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 46
+
+   * - ID
+     - Severity
+     - Finding and fix
+     - Test or run, and what it showed
+   * - D1
+     - high
+     - Peak of VREF on 1 us and 10 us ramps (1.48 V at typ): the
+       amplifier pulls on the clamp's diode while the pull-up gate is
+       held, and VREF climbs before the tap crosses node A. Three trials
+       of a start-up that starts the loop through the core, with no clamp
+       and no latch, were made.
+     - The trials peaked at 1.65 to 3.23 V (``runs/attempts/
+       peak_fast_ramp-8.txt`` to ``-10.txt``) and were not adopted.
+       peak_fast_ramp stays unmet after ten attempts at 1.482 V typ, 1.385 V slow and 1.500 V fast
+       (``runs/record/peak-*.txt``) and is listed in signoff/pending.
+   * - D2
+     - high
+     - Peak on the 1 ms ramp at the slow corner (1.67 V): below about
+       1.7 V of VDD the clamp of G does not hold. No new fix.
+     - peak_slow_ramp stays unmet at 1.386 V typ, 1.666 V slow and 1.235 V fast
+       (``runs/record/slowramp-*.txt``; 40 samples at slow in
+       ``runs/mc/slowramp-slow-40.txt``), listed in signoff/pending.
+   * - D3
+     - high
+     - A collapse after the latch Y has set was permanent. CVY (0.7 pF
+       from VREF to Y) now couples a fall of VREF into Y and re-arms the
+       start-up (doc/architecture.rst, section 3; doc/failures.rst,
+       section 30).
+     - Dip bench, project rows dip_vdd0, dip_vdd07, dip_vdd15 and
+       short_vref, met at the three corners: VDD dips to 0, 0.7 and 1.5 V recover in 20.9, 14.8 and 8.5 us at typ, 23.1, 15.6 and 9.5 us at slow and 21.6, 13.0 and 9.9 us at fast, and the short of VREF in 14.4, 29.2 and 20.2 us
+       (``runs/record/dip-*.txt``). A slow collapse is still not caught
+       (S1 below) and stays in signoff/pending
+       (design:restart_from_zero).
+   * - D4
+     - medium
+     - The AC benches deleted the start-up's instances or added a
+       keeper at VREF. They now take the whole circuit, and the seeded
+       op is tried at gmin 1e-15 S with two pivot settings, then 1e-12
+       and 1e-10 S (doc/failures.rst, section 33).
+     - psrr bench, whole circuit: 1 kHz/100 kHz 79.8/44.8 dB at typ, 79.6/42.5 dB at slow and 61.4/50.4 dB at fast. Loop bench,
+       whole circuit: phase margin 73.2 to 79.6 degrees at typ, 70.1 to 75.0 at slow and 70.1 to 78.3 at fast (``runs/record/psrr-*.txt``,
+       ``loop-*.txt``); each bench's output names the op's options.
+       At ff devices with wcs passives no op is the settled state; the
+       psrr bench reads the rejection from a transient there
+       (``runs/crossings/psrr-ff_wcs.txt``).
+   * - D5
+     - medium
+     - The code-step bench moved all bits at one instant. The bits now
+       step 0.16 ns apart, in both orders, four times the 0.158 ns from
+       the earliest to the latest CODE output of the routed register at
+       its slow corner (``flow/output_skew.tcl``,
+       ``runs/review/register-skew.txt``).
+     - code_step met at typ: 0.052 steps. At 0.5 ns a bit also 0.052
+       steps, at 2 ns a bit 7.5 steps (``runs/review/codestep-skew.txt``),
+       so the datasheet asks that the code lines reach the macro within
+       2 ns of each other.
+   * - D6
+     - low
+     - The start-up drew 10.10 nA at the ss/bcs crossing.
+     - Crossings rerun: the ss/bcs draw is unchanged at 10.10 nA (listed); ff devices with wcs
+       passives now have a PSRR figure, 60.2/47.9 dB from the transient
+       reading; sf and fs devices at 2.5 V settle in 40.6 and 39.6 us at
+       -40 C and 51.4 and 51.2 us at 125 C (listed with D7) (``runs/crossings/``).
+   * - D7
+     - high
+     - The start-up missed 50 us at 2.5 V. Project row startup_2v5 at
+       2.5 V and 125 C at each corner's process.
+     - make corners VIEW=ext at 2.5 and 3.6 V for tt, ss and ff
+       (``runs/corners/*-ext.txt``): every point meets 50 us at 3.6 V
+       (worst 49.3 us, ss at 125 C), and at 2.5 V seven of 36 points
+       miss, worst 51.3 us (tt, -10 C), 55.7 us (ss, 125 C) and 54.5 us
+       (ff, 85 C). The start settles only after a second rise, because
+       the loop loses the first one near 40 us. The row startup_2v5 gives 50.4 us at typ's process, 55.7 us at slow's and 46.8 us at fast's (``runs/record/startup-*.txt``). Three attempts (``runs/attempts/startup_2v5-*.txt``) brought every point under 50 us (attempt 3: at most 47.8 us) but raised the peak at slow from 1.385 to 1.659 V on fast ramps and from 1.666 to 1.772 V on the 1 ms ramp, so none was adopted and the row is in signoff/pending.
+   * - D8
+     - low
+     - make corners VIEW=ext stopped in a fresh clone for want of the
+       extracted netlist.
+     - make corners, mc, curves and model-check check their arguments,
+       then draw and extract every drawn block as make prerequisites and
+       simulate the three drawn cells extracted. From nothing built,
+       make corners CORNER=tt VDD=2.5 VIEW=ext drew, extracted and ran in
+       159 s; CORNER=nokit and VIEW=bad gave their errors with nothing
+       built (tests/test_corners.tcl, tests/test_mc.tcl).
+   * - D9
+     - low
+     - CI took 1776 to 1953 s and about 13,000 CPU-s, 56 % of it in the
+       trim bench, which started each sample twice.
+     - The trim bench starts once and writes the chosen code into the
+       running part (doc/failures.rst, section 32), with KLU: 120 of 120
+       samples within -0.203 to +0.203 %, in 2080 CPU-s at typ (before KLU
+       was set) and 1461 and 1327 CPU-s at slow and fast, against about
+       7300 CPU-s for the three before. Records in ``runs/review/trim-40.txt``. CPU of each bench in ``runs/cpu-times.txt``;
+       CI's wall time in ``runs/signoff/ci-local.txt``: @CI@.
+
+9 Review of the re-arm change
+-----------------------------
+
+The paragraph on CVY in doc/architecture.rst, section 3, was read once by
+a reviewer who had only the specification and that paragraph, with hand
+estimates and no simulation. The collapse bench (``benches/collapse.sp``,
+no row) was written for the findings. It pulls VREF to 0 V through
+10 Ohm at falls of 1.2 V in 1, 4, 12, 60 and 600 us, shorts VREF for
+50 ns to 3 us and takes VDD to 0 V for 100 ns to 2 us with 100 ns edges,
+and reads the recovery to 0.1 % within 95 us and the peak of each event
+(``runs/record/collapse-*.txt``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 46
+
+   * - ID
+     - Severity
+     - Finding and fix
+     - Test or run, and what it showed
+   * - S1
+     - high
+     - The catch depends on Y's net drop against MWO's threshold, so a
+       collapse of some tens to hundreds of mV/us may not be caught.
+     - Caught at typ for falls in 1 and 4 us, not in 12 and 60 us; at
+       slow only in 1 us; at fast at every rate tried (the restart after
+       the 60 us fall peaked at 3.44 V). A collapse slower
+       than 1.2 V in 4 us at typ, or in 1 us at slow, stays at zero
+       until a brown-out resets Y. Listed in signoff/pending
+       (design:restart_from_zero).
+   * - S2
+     - high
+     - Margin of the coupled step against the PMOS threshold at ss,
+       -40 C, and partial collapses.
+     - At slow the 4 us fall is not caught, which is the margin the
+       finding named. Partial collapses and mismatch were not run.
+   * - S3
+     - high
+     - A slow collapse, or a brown-out of a given depth, edge and hold,
+       is not covered as a matrix.
+     - The dip rows cover 0, 0.7 and 1.5 V for 5 us with 1 us edges, the
+       collapse bench the rates above. The matrix was not run.
+   * - S4
+     - high
+     - 1 ms and 10 ms ramps at ss, -40 C over mismatch, an early release
+       and a collapse after Y sets.
+     - slowramp_mc (8 samples in CI) and 40 samples at slow
+       (``runs/mc/slowramp-slow-40.txt``) start on the 1 ms ramp. The
+       10 ms ramp was not run.
+   * - S5
+     - medium
+     - With CVY, Y's delay grows (37 nA into about 1.15 pF) and CVY
+       carries about 22 nA into VREF while Y rises.
+     - Y sets 85 us after the start of the ramp at typ, 71 us at slow and
+       86 us at fast, 55 us after the release at typ (collapse bench).
+       The startup rows are judged after that.
+   * - S6
+     - medium
+     - A short pull of VREF can re-arm the start-up, and the peak on the
+       restart is not bounded.
+     - Shorts of 50 ns to 3 us restart the part in 11 to 46 us at the
+       three corners, with peaks up to 2.19 V at typ and 2.41 V at slow
+       after a 50 ns short, the same fault as the peak rows (D1).
+   * - S7
+     - medium
+     - A positive excursion of VREF (ESD) couples through CVY into Y,
+       which MYP and the clamp of Y's well absorb.
+     - Not run.
+   * - S8
+     - low
+     - Leakage at 125 C on Y and X.
+     - startup_draw met at fast (125 C) and at ss, 2.5 V, 125 C
+       (7.0 nA); Y stays set (collapse bench at fast). No leakage sweep.
+   * - S9
+     - medium
+     - Sense margin of the node-A NMOS over temperature.
+     - Not run apart from the startup and dip rows at -40 and 125 C.
+   * - S10
+     - low
+     - VDD ripple reaches VREF through CVY via Y.
+     - The whole-circuit psrr bench includes it (D4).
+   * - S11
+     - low
+     - Code steps couple into Y through VREF.
+     - code_step met with skewed bits (D5).
+   * - S12
+     - medium
+     - Very short VDD dips of 2 us and less can kick a running VREF.
+     - Dips to 0 V of 100 ns to 2 us restart the part in 11 to 25 us at
+       the three corners, with peaks up to 1.73 V.
+
+10 Not checked yet
+------------------
 
 The following points are open.
 
-* A collapse after the start-up's latch has set is left only through the
-  brown-out path (R1; doc/failures.rst, section 25); it is listed in
-  signoff/pending.
-* The peak VREF during the start is 1.38 to 1.50 V on 1 us and 10 us
-  ramps and up to 1.67 V on a 1 ms ramp at the slow corner, above the
-  project's 1.26 V (C2); both rows are in signoff/pending.
+* A collapse of VREF slower than 1.2 V in 4 us at typ (1 us at slow)
+  after the start-up's latch has set is left only through the brown-out
+  path (S1); it is listed in signoff/pending.
+* The peak VREF during the start is 1.39 to 1.50 V on 1 us and 10 us
+  ramps and up to 1.67 V on a 1 ms ramp at the slow corner, and up to
+  2.4 V on a restart after a short of VREF, above the project's 1.26 V
+  (C2, D1, S6); both peak rows are in signoff/pending.
+* The start at 2.5 V settles in up to 55.7 us (D7, startup_2v5 in
+  signoff/pending).
+* A 10 ms ramp, a brown-out matrix and the start-up's nodes over
+  mismatch (S2 to S4) were not run.
 * The model does not cover the start-up, the level shifters without
   VDDD or the headroom at low VDD; its output resistance is set from the
   loop's crossover, not identified by the bench.

@@ -437,6 +437,9 @@ code 0 then found the settled state with the full cells at gmin 1e-10 S,
 and the margins there are 74.4 to 76.4 degrees. The ramp that settles the
 state still runs with the start-up.
 
+*Superseded:* the AC decks now take the whole circuit, start-up included
+(section 33).
+
 25 Start from the ramp at code 0 fell to the zero state
 -------------------------------------------------------
 
@@ -527,6 +530,9 @@ second.
 carries about 0.2 pA and adds 10 nS at VREF, under 0.2 % of the core's
 conductance, so the AC figures are those of the part.
 
+*Superseded:* the keeper is gone; the op of the whole circuit is tried at
+the transient's gmin first (section 33).
+
 28 Model missed the hot end and both ends of the VBE law
 ---------------------------------------------------------
 
@@ -558,3 +564,119 @@ the first analysis.
 *Fix:* the decks give the stop time with ``.csparam`` and run one ``tran``
 from the control block, and the logic and regmacro benches fail on either
 warning in the log.
+
+30 A collapse after the latch had set stayed at zero
+-----------------------------------------------------
+
+*Seen:* a short of VREF to ground through 10 Ohm for 10 us left VREF at
+0.6 to 2.2 mV 170 us later at all five corners tried (design review D3),
+while a 5 us dip of VDD to 0.7 V recovered.
+
+*Cause:* once Y has set, X's only pull-up is the 1:600 copy of I_Z, which
+is zero in the zero state, and Y is pulled down only by MYN, whose gate
+is X. Nothing of the start-up moves when VREF falls.
+
+*Fix:* CVY (cap_cmim, about 0.7 pF) from VREF to Y couples a fast fall of
+VREF into Y, which drops below the threshold of MWO, so X rises on the
+chain, MYN resets Y and the start repeats. The dip bench's rows (dips of
+VDD to 0, 0.7 and 1.5 V for 5 us, a 10 us short of VREF) are met at the
+three corners (``runs/record/dip-*.txt``). A fall of VREF slower than
+MYP can recharge Y (about 30 mV/us with CVY and CY) is not caught, and
+is left to the brown-out path (design review S1, S3).
+
+*Not fixed:* three trials of a start-up that starts the loop through the
+core, with no clamp and no latch (``runs/attempts/peak_fast_ramp-8.txt``
+to ``-10.txt``), peaked at 1.6 to 3.2 V. An injection into node A that
+starts the core fast enough leaves the amplifier a large error at the
+handover, and it slews the pull-up gate past its operating point. The
+peak rows stay in signoff/pending.
+
+31 Supply rejection lost to the drawn trim tree
+-----------------------------------------------
+
+*Seen:* with the drawn fennel_trim extracted in the macro, psrr_100k at
+typ fell from 43.2 dB (tree as schematic) to 32.9 dB, and psrr_1k from
+79.1 to 72.1 dB.
+
+*Cause:* the switch-gate lines G0_b and G1_b sit at VDD when high and
+carry its ripple. G0_0 and G1_0 crossed all 32 tap stubs, and N1 ran
+beside the gate tracks below it, so each gate net coupled 7 to 16 fF
+into the taps and tree nodes (from the extracted netlist). A run with
+every capacitance of a G net taken out gave 44.0 dB.
+
+*Fix:* the track plan of layout/fennel_trim.tcl was redrawn. The
+level-1 gate lines run on Metal2 under the level-1 switches, between VSS
+guards and under a Metal3 VSS strip, the node tracks sit together away
+from the gate group with a VSS shield between, and no gate track crosses
+a tap or node wire. Each gate net now couples 0.03 to 0.63 fF into them,
+and the psrr bench gives 79.8/44.8 dB at typ, 79.6/42.5 dB at slow and
+61.4/50.4 dB at fast (1 kHz/100 kHz). The block's area and pins are
+unchanged.
+
+32 A code written into a stopped transient stopped the resumed run
+-------------------------------------------------------------------
+
+*Seen:* the trim bench stopped its transient at 100 us, wrote the chosen
+code into the code sources with ``alter @VCODEb[pwl]`` and resumed. With
+a PWL that still had points to come, 19 of 40 samples at typ stopped
+with "timestep too small" near 100.9 us (at an HBT of the core). With a
+PWL that ended before the stop, so the source jumped at the resume, the
+nominal sample stopped at exactly 100 us.
+
+*Cause:* an altered source sets no breakpoint, so the resumed run strode
+into the edge with the 200 ns step of the settled part and could not cut
+the step far enough.
+
+*Fix:* 10 pF at each code pin turns the jump into a 100 ns edge through
+the 10 kOhm of the input, and the resumed run cuts its step on its own.
+One start then serves both readings. The nominal sample at typ took 41 s
+of CPU instead of 64 s, and mismatch sample 1 took 48 s with Sparse and
+32 s with ngspice's KLU solver beside other runs, with the same readings
+to 1 uV, so the trim bench now uses KLU (design review D9).
+
+33 AC operating point of the whole circuit at the slow corner, 125 C
+--------------------------------------------------------------------
+
+*Seen:* with the whole circuit in the AC decks (design review D4), the
+loop bench at the slow corner, 125 C found VREF 0.90 V at gmin 1e-12 S
+against the settled 1.1236 V at code 0, and the op at 1e-10 S stopped.
+At code 16 every gmin failed, and the cells without the start-up fell to
+the zero state. At ff devices with wcs passives, 3.6 V, 125 C, no op of
+any cells was the settled state.
+
+*Cause:* Newton's first solve from the seeds failed, and gmin stepping,
+which starts far from the seeds, ended in the state where the start-up
+holds the loop (0.90 V) or in the zero state. At the transient's own gmin
+of 1e-15 S the seeds converged to the settled state at code 0, and at
+code 16 only with tighter pivoting (pivtol 1e-15, pivrel 1e-5).
+
+*Fix:* bench::seeded_run tries gmin 1e-15 S, then 1e-15 S with the
+tighter pivots, then 1e-12 S and 1e-10 S on the whole circuit, and takes
+the first op within 5 mV of the settled VREF. The 100 MOhm keeper of
+section 27 is gone. Where every op fails, the psrr bench reads the
+rejection from a transient with 10 mV tones at 1 kHz and 100 kHz on VDD
+and says so in its output, which is the case at ff with wcs passives
+(``runs/crossings/psrr-ff_wcs.txt``).
+
+34 Start at 2.5 V settled past 50 us
+------------------------------------
+
+*Seen:* make corners at 2.5 V settled in up to 51.3 us at tt (-10 C),
+55.7 us at ss (125 C) and 54.5 us at ff (85 C), against the 50 us met at
+every point at 3.6 V (``runs/corners/*-ext.txt``).
+
+*Cause:* at the release, MGR (gated by X) takes RG's 0.8 uA out of the
+clamp's diode within tens of ns while MGS holds G on that diode for the
+few us that XB takes to rise, so the pull-up drops from about 11 uA to
+under 1 uA. At tt and ff the loop then loses the start and the start-up
+runs again. At ss, 125 C, node A never pulls Z down, so the steal of
+Q3's current also ends at the release, and VREF dips from 1.03 to 0.69 V.
+The release itself waits for D, which the replica's 1.7 nA charges into
+the 150 fF gate of MS2 in about 25 us.
+
+*Not fixed:* three attempts (``runs/attempts/startup_2v5-*.txt``) put MGR
+on XB, cut MS2 to a third and widened the steal's sense MZN. The third
+met every point at 2.5 V (at most 47.8 us) and lowered the peak at typ
+and fast, but the earlier release met the amplifier at -40 C with a large
+error and raised the peak at slow from 1.385 to 1.659 V. It was not
+adopted, and the row startup_2v5 is in signoff/pending.

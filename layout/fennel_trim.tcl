@@ -19,16 +19,34 @@ set term_hi   4.425
 set ring_lo   4.91
 
 set row_a     -8.2
-set row_b     -15.4
+set row_b     -13.9
 set ends_y    -5.7
 
-# tree tracks on Metal3
+# Track plan. A gate line at VDD carries the supply's ripple, so no gate
+# track crosses a tap or node wire. The level 1 gate tracks run on Metal2
+# between VSS guards and under a VSS strip, which the level 1 drains cross
+# on Metal4. Every other gate track lies below row_b, whose switches face
+# it, and the level 1 lines come up the right edge, clear of the nodes.
 set tree_tracks {
-    G0_0 -6.4  G1_0 -7.0  N1 -9.4
-    G0_1 -10.0 G1_1 -10.6 G0_2 -11.2 G1_2 -11.8
-    G0_3 -12.4 G1_3 -13.0 G0_4 -13.6 G1_4 -14.2
-    N2 -16.6   N3 -17.2   N4 -17.8   VTAP -18.4
+    N1 -11.0   N2 -11.6   N3 -12.2   N4 -12.8   VTAP -13.4
+    G0_1 -15.2 G1_1 -15.8 G0_2 -16.4 G1_2 -17.0
+    G0_3 -17.6 G1_3 -18.2 G0_4 -18.8 G1_4 -19.4
+    G0_0 -20.0 G1_0 -20.6
 }
+
+# level 1 gate tracks on Metal2 (y and riser x), between VSS guard tracks
+set level1_tracks {G0_0 {-9.2 80.4} G1_0 {-9.8 81.0}}
+set level1_guards {-8.65 -10.31}
+
+# VSS shields on Metal3: the strip over the level 1 gate tracks, the track
+# over the gate group, and the x of their ties
+set shield_strip {-10.61 -8.55 79.8}
+set shield_track {-14.6 77.5}
+set shield_tie   -2.7
+
+# VTAP leaves its track down a Metal2 jog to keep its pin
+set vtap_jog  -1.5
+set vtap_pin  -18.4
 
 # driver rows: top edge of each VDD rail
 set driver_top  {-19.4 -30.8}
@@ -100,10 +118,11 @@ proc put {kind x y} {
 }
 
 # Each kind: generator and sizes, S/D pad offset, pad y, gate pad y, Activ
-# bottom and top, all from the device's own origin. N devices take their
-# gate contact on top and P devices underneath, facing the channel.
+# bottom and top, all from the device's own origin. The drivers' N devices
+# take their gate contact on top and P devices underneath, facing the
+# channel. The switches take it underneath, facing their gate tracks.
 set kinds {
-    sw  {sg13_hv_nmos w 0.3 l 0.5} 0.44 -0.095  0.275 -0.245 0.055
+    sw  {sg13_hv_nmos w 0.3 l 0.5} 0.44  0.095 -0.275 -0.055 0.245
     n11 {sg13_hv_nmos w 1 l 1}     0.69 -0.095  0.625 -0.595 0.405
     n54 {sg13_hv_nmos w 0.5 l 4}   2.19 -0.095  0.375 -0.345 0.155
     p12 {sg13_hv_pmos w 1 l 2}     1.19  0.095 -0.625 -0.405 0.595
@@ -112,7 +131,7 @@ set kinds {
 }
 foreach {kind spec pad_dx pad_y gate_y act_lo act_hi} $kinds {
     lassign $spec generator w_key w l_key l
-    if {[string match n* $kind] || $kind eq "sw"} {
+    if {[string match n* $kind]} {
         set contacts {topc 1 botc 0}
     } else {
         set contacts {topc 0 botc 1}
@@ -198,9 +217,11 @@ rect metal1 [lindex $vss_strip 0] [expr {$res_y - 0.3}] [expr {$ring_left + 0.2}
 # ----------------------------------------------------------------------------
 # Tap tree
 # ----------------------------------------------------------------------------
-# One switch: child up or down to its source, gate up to its line, drain
-# down to its parent node. Level 2 turns its channel round, so that its
-# child stub keeps clear of the level 1 drains that land on the same track.
+# One switch: child and parent up to their nodes, gate down to its line.
+# Level 1 takes its source from the tap line above, its gate on Metal1 to
+# the Metal2 track and its drain over the shield on Metal4. Level 2 turns
+# its channel round, so that its child via keeps clear of the level 1
+# drains that land on the same track.
 proc tree_switch {x y child gate parent {turned 0}} {
     put sw $x $y
     set pad_y [expr {$y + $::py(sw)}]
@@ -212,11 +233,27 @@ proc tree_switch {x y child gate parent {turned 0}} {
     # pads grown away from the gate contact, for Metal1 area
     foreach xp [list $xs $xd] {
         via1 $xp $pad_y
-        rect metal1 [expr {$xp - 0.145}] [expr {$pad_y - 0.255}] [expr {$xp + 0.145}] $pad_y
+        rect metal1 [expr {$xp - 0.145}] $pad_y [expr {$xp + 0.145}] [expr {$pad_y + 0.255}]
     }
-    via1 $x $gate_y
-    rect metal1 [expr {$x - 0.145}] $gate_y [expr {$x + 0.145}] [expr {$gate_y + 0.255}]
 
+    if {$child eq ""} {
+        set track [lindex [dict get $::level1_tracks $gate] 0]
+        rect metal1 [expr {$x - 0.145}] [expr {$track - 0.105}] [expr {$x + 0.145}] $gate_y
+        via1 $x $track
+        lappend ::level1_x($gate) $x
+        # drain stack grown upwards, clear of the guard
+        via2 $xd $pad_y
+        via3 $xd $pad_y
+        rect metal2 [expr {$xd - 0.105}] [expr {$pad_y - 0.145}] [expr {$xd + 0.105}] [expr {$pad_y + 0.555}]
+        rect metal3 [expr {$xd - 0.35}] [expr {$pad_y - 0.105}] [expr {$xd + 0.35}] [expr {$pad_y + 0.105}]
+        vline metal4 $xd $pad_y [tree_y $parent]
+        via3 $xd [tree_y $parent]
+        tree_stub $parent $xd
+        return
+    }
+
+    via1 $x $gate_y
+    rect metal1 [expr {$x - 0.145}] [expr {$gate_y - 0.255}] [expr {$x + 0.145}] $gate_y
     vline metal2 $x $gate_y [tree_y $gate]
     via2 $x [tree_y $gate]
     tree_stub $gate $x
@@ -225,11 +262,9 @@ proc tree_switch {x y child gate parent {turned 0}} {
     via2 $xd [tree_y $parent]
     tree_stub $parent $xd
 
-    if {$child ne ""} {
-        vline metal2 $xs $pad_y [tree_y $child]
-        via2 $xs [tree_y $child]
-        tree_stub $child $xs
-    }
+    vline metal2 $xs $pad_y [tree_y $child]
+    via2 $xs [tree_y $child]
+    tree_stub $child $xs
 }
 
 # level 1: one switch under each tap, its source on the tap line
@@ -427,13 +462,40 @@ foreach top $driver_top plan $row_plan row {0 1} {
 # ----------------------------------------------------------------------------
 # Tree tracks, supplies and ports
 # ----------------------------------------------------------------------------
+# level 1 gate lines up the right edge from their Metal3 feeds
+foreach {net plan} $level1_tracks {
+    lassign $plan y x
+    tree_stub $net $x
+    via3 $x [tree_y $net]
+    vline metal4 $x [tree_y $net] $y
+    via3 $x $y
+    via2 $x $y
+    rect metal3 [expr {$x - 0.35}] [expr {$y - 0.105}] [expr {$x + 0.35}] [expr {$y + 0.105}]
+    set xs [lsort -real $level1_x($net)]
+    hline metal2 $y [expr {[lindex $xs 0] - 0.3}] [expr {$x + 0.3}]
+}
+
+tree_stub VTAP $vtap_jog
 foreach net [array names tree_x] {
     set xs [lsort -real $tree_x($net)]
-    set y  [tree_y $net]
-    set x1 [expr {[lindex $xs 0] - 0.3}]
-    if {$net eq "VTAP"} {set x1 $left_edge}
-    hline metal3 $y $x1 [expr {[lindex $xs end] + 0.3}]
+    hline metal3 [tree_y $net] [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}]
 }
+via2 $vtap_jog [tree_y VTAP]
+vline metal2 $vtap_jog [tree_y VTAP] $vtap_pin
+via2 $vtap_jog $vtap_pin
+hline metal3 $vtap_pin $left_edge [expr {$vtap_jog + 0.3}]
+
+# guards and shields, tied down to the VSS strip
+foreach y $level1_guards {
+    hline metal2 $y $left_edge [lindex $shield_strip 2]
+    via1 $shield_tie $y
+}
+lassign $shield_strip y1 y2 x2
+rect metal3 $left_edge $y1 $x2 $y2
+stack $shield_tie [expr {($y1 + $y2) / 2.0}]
+lassign $shield_track y x2
+hline metal3 $y $left_edge $x2
+stack $shield_tie $y
 
 # VSS strip from the ring to the lower VSS rail, tied along its length;
 # VDD strip joining the two VDD rails
@@ -447,7 +509,7 @@ rect metal1 $vdd_left [expr {[lindex $driver_top end] - 0.6}] $vdd_right [lindex
 
 port_label TOP  metal2 [expr {$right_edge - 0.5}] [expr {$ends_y - 0.105}] $right_edge [expr {$ends_y + 0.105}]
 port_label BOT  metal2 $left_edge [expr {$ends_y - 0.105}] [expr {$left_edge + 0.5}] [expr {$ends_y + 0.105}]
-port_label VTAP metal3 $left_edge [expr {[tree_y VTAP] - 0.15}] [expr {$left_edge + 0.5}] [expr {[tree_y VTAP] + 0.15}]
+port_label VTAP metal3 $left_edge [expr {$vtap_pin - 0.15}] [expr {$left_edge + 0.5}] [expr {$vtap_pin + 0.15}]
 foreach net {C0 C1 C2 C3 C4 CB4} {
     set x $port_x($net)
     port_label $net metal4 [expr {$x - 0.105}] $bottom_edge [expr {$x + 0.105}] [expr {$bottom_edge + 0.5}]

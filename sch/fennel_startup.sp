@@ -9,7 +9,7 @@
 * X falls once node A sits at a conducting VBE (MS1), VREF is past the
 * detector MSP (MS3) and a replica of the amplifier's tail and input device
 * carries current (MS2), so VDD has the headroom that the input stage needs. The strong pull-up MW1-MW4 is then cut
-* by the latch node Y, which a weak copy of I_Z lifts some 30 us later, so a
+* by the latch node Y, which a weak copy of I_Z lifts some 55 us later, so a
 * collapse in that time restarts. Then only MWC (1:600 of
 * I_Z) and the replica stay on. CY holds Y low while VDD rises from zero or
 * after a brown-out.
@@ -38,7 +38,7 @@ XCX    X     VSS   cap_cmim w=6u l=6u                                           
 * ----------------------------------------------------------------------------
 XMYP   Y     PB    VDD   VDD  sg13_hv_pmos w=0.3u l=4u  ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; 1:27 of I_Z, about 37 nA, lifts Y slowly
 XMYN   Y     X     VSS   VSS  sg13_hv_nmos w=4u   l=1u  ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; beats MYP while X is high
-XCY    Y     VSS   cap_cmim w=20u l=15u                                                            ; about 0.45 pF, Y low at power-up and set some 30 us after the release
+XCY    Y     VSS   cap_cmim w=20u l=15u                                                            ; about 0.45 pF, Y low at power-up; with CVY, Y sets some 55 us after the release
 
 * A collapse of VREF after Y has set would leave X's only pull-up, MWC, at
 * zero with I_Z. CVY couples the fall of VREF into Y (0.6 of it), so Y drops

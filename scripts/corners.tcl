@@ -45,15 +45,7 @@ proc corners::check {corner vdd view} {
     if {$view ni {sch ext}} {
         error "unknown view '$view' (sch or ext)"
     }
-    if {$view eq "ext" && ![file isfile [extracted]]} {
-        error "the extracted view needs build/extracted/fennel_core.spice (make layout, then signoff extract signoff/fennel_core.toml fennel_core)"
-    }
     return [list $corner [format %g $vdd] $view]
-}
-
-proc corners::extracted {} {
-    variable root
-    file join $root build extracted fennel_core.spice
 }
 
 # ----------------------------------------------------------------------------
@@ -71,13 +63,15 @@ proc corners::code_sources {code vddd} {
     join $lines \n
 }
 
-# Include lines of every block, the core extracted for view ext.
+# Include lines of every block, the drawn ones extracted for view ext.
 proc corners::includes {view} {
     variable root
+    set extracted [expr {$view eq "ext" ? [deck::extracted $root] : {}}]
     set lines {}
     foreach path [deck::netlists $root] {
-        if {$view eq "ext" && [file tail $path] eq "fennel_core.sp"} {
-            set path [extracted]
+        set block [file rootname [file tail $path]]
+        if {[dict exists $extracted $block]} {
+            set path [dict get $extracted $block]
         }
         lappend lines ".include $path"
     }
@@ -215,7 +209,7 @@ proc corners::sweep {corner vdd view} {
     # Run folder, emptied first
     set folder [file join $root build corners ${corner}_${vdd}_$view]
     set spiceinit [deck::spiceinit]
-    deck::netlists $root
+    includes $view
     file delete -force $folder
     file mkdir $folder
     deck::write [file join $folder .spiceinit] $spiceinit
@@ -275,13 +269,22 @@ proc corners::main {arguments} {
         deck::write [file join $folder temp_$temp.result] $result
         return [expr {[dict get $result ok] ? 0 : 1}]
     }
+
+    # arguments alone, before make builds the extracted netlists
+    set only_check [expr {[lindex $arguments 0] eq "check"}]
+    if {$only_check} {
+        set arguments [lrange $arguments 1 end]
+    }
     if {[llength $arguments] != 3} {
-        puts stderr "usage: tclsh corners.tcl CORNER VDD VIEW"
+        puts stderr "usage: tclsh corners.tcl \[check\] CORNER VDD VIEW"
         return 2
     }
     if {[catch {corners::check {*}$arguments} checked]} {
         puts stderr "corners: $checked"
         return 1
+    }
+    if {$only_check} {
+        return 0
     }
     if {[catch {corners::sweep {*}$checked} ok]} {
         puts stderr "corners: $ok"

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # curves.tcl  Curve tables of the datasheet (make curves)
 # ----------------------------------------------------------------------------
-# usage: tclsh scripts/curves.tcl [WORKERS]
+# usage: tclsh scripts/curves.tcl [check] [WORKERS]
 
 source [file join [file dirname [file normalize [info script]]] lib curve.tcl]
 
@@ -10,7 +10,7 @@ namespace eval curves {
     variable root    $curve::root
     variable base    [file join $root build curves]
     variable tables  [file join $root runs curves]
-    variable view    "extracted core, schematic of the other blocks"
+    variable view    [deck::ext_view]
     variable command "make curves"
 
     # Codes are loaded in four runs, each from code 16 on the ramp, so a
@@ -35,12 +35,8 @@ namespace eval curves {
 # ----------------------------------------------------------------------------
 
 proc curves::check {workers} {
-    variable root
     if {![string is integer -strict $workers] || $workers < 1 || $workers > 64} {
         error "WORKERS '$workers' is not a whole number from 1 to 64"
-    }
-    if {![file isfile [file join $root build extracted fennel_core.spice]]} {
-        error "the curves need build/extracted/fennel_core.spice: run make layout and signoff extract first"
     }
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
@@ -63,7 +59,10 @@ proc curves::jobs {corners} {
     variable code_runs
     set typ [dict get $corners typ]
 
-    set jobs [list startup-1ms [startup_job $typ 1ms]]
+    set jobs {}
+    foreach name {typ slow fast} {
+        lappend jobs startup-$name-1ms [startup_job [dict get $corners $name] 1ms]
+    }
     set index 0
     foreach codes $code_runs {
         lappend jobs codes-[incr index] [dict create kind codes corner $typ codes $codes]
@@ -78,7 +77,11 @@ proc curves::jobs {corners} {
         set corner [dict get $corners $name]
         lappend jobs psrr-$name [dict create kind psrr corner $corner temp [dict get $corner temp]]
     }
-    lappend jobs startup-1us [startup_job $typ 1us] startup-10us [startup_job $typ 10us]
+    foreach name {typ slow fast} {
+        set corner [dict get $corners $name]
+        lappend jobs startup-$name-1us [startup_job $corner 1us] \
+            startup-$name-10us [startup_job $corner 10us]
+    }
     return $jobs
 }
 
@@ -199,16 +202,16 @@ proc curves::loop_table {temp corner} {
         "freq_hz  gain_db  phase_deg" "%.5e  %8.3f  %8.2f" [dict get $result rows]
 }
 
-proc curves::startup_table {name corner} {
+proc curves::startup_table {corner_name name corner} {
     variable ramps
     lassign [dict get $ramps $name] label - - - grid
-    set result [result startup-$name]
+    set result [result startup-$corner_name-$name]
     set figures [dict get $result figures]
     set rows [lmap row [dict get $result rows] {
         lassign $row time supply vref
         list [expr {$time * 1e6}] $supply $vref
     }]
-    write_table startup-typ-$name [curve::describe typ $corner] \
+    write_table startup-$corner_name-$name [curve::describe $corner_name $corner] \
         "VDD and VREF from a $label supply ramp at code 16 and [dict get $corner temp] C, on a [format %g [expr {$grid * 1e6}]] us grid" \
         [format "settles to 0.1 %% of %.5f V in %.1f us from the start of the ramp, peak %.4f V" \
             [dict get $figures final_v] [dict get $figures settle_us] [dict get $figures peak_v]] \
@@ -220,10 +223,12 @@ proc curves::startup_table {name corner} {
 # ----------------------------------------------------------------------------
 
 proc curves::run {corners workers} {
+    variable root
     variable base
     variable tables
     variable ramps
     set jobs [jobs $corners]
+    deck::extracted $root
     file delete -force $base
     set commands [lay_out $jobs]
 
@@ -245,8 +250,11 @@ proc curves::run {corners workers} {
     foreach temp {-40 125} {
         lappend steps loop-typ-[tag $temp] [list loop_table $temp [dict get $corners typ]]
     }
-    foreach name [dict keys $ramps] {
-        lappend steps startup-typ-$name [list startup_table $name [dict get $corners typ]]
+    foreach corner_name {typ slow fast} {
+        foreach name [dict keys $ramps] {
+            lappend steps startup-$corner_name-$name \
+                [list startup_table $corner_name $name [dict get $corners $corner_name]]
+        }
     }
 
     set lines {}
@@ -294,6 +302,12 @@ proc curves::main {arguments} {
             [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
         return 0
     }
+
+    # arguments alone, before make builds the extracted netlists
+    set only_check [expr {[lindex $arguments 0] eq "check"}]
+    if {$only_check} {
+        set arguments [lrange $arguments 1 end]
+    }
     if {[llength $arguments] > 1} {
         puts stderr "usage: make curves \[WORKERS=8\]"
         return 2
@@ -302,6 +316,9 @@ proc curves::main {arguments} {
     if {[catch {check $workers} corners]} {
         puts stderr "make curves: $corners"
         return 2
+    }
+    if {$only_check} {
+        return 0
     }
     if {[catch {run $corners $workers} ok]} {
         puts stderr "make curves: $ok"

@@ -55,9 +55,9 @@ proc datasheet::curve_table {name} {
         ![regexp {^# \S} [lindex $lines 2]]} {
         error "runs/curves/$name.txt does not begin with the header and figures of make curves"
     }
-    # the titles say extracted core
-    if {![string match "*, extracted core*" [lindex $lines 0]]} {
-        error "runs/curves/$name.txt is not from the extracted core"
+    # the titles name an extracted view
+    if {![string match "* extracted*, schematic of the other blocks" [lindex $lines 0]]} {
+        error "runs/curves/$name.txt is not from the extracted view"
     }
     set rows [lsearch -all -inline -not -glob $lines #*]
     if {[llength $rows] < 10} {
@@ -81,7 +81,7 @@ proc datasheet::mc_table {name {folder ""}} {
         error "runs/mc/$name.txt gives no trim target"
     }
     if {![regexp -line {^fennel_ref mc: .*, view ext,} $text]} {
-        error "runs/mc/$name.txt is not from the extracted core"
+        error "runs/mc/$name.txt is not from the extracted view"
     }
     set rows {}
     foreach line [split $text \n] {

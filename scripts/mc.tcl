@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # mc.tcl  Fixed-seed mismatch set, trimmed and swept (make mc)
 # ----------------------------------------------------------------------------
-# usage: tclsh scripts/mc.tcl CORNER VDD SEED [VIEW] [COUNT] [WORKERS]
+# usage: tclsh scripts/mc.tcl [check] CORNER VDD SEED [VIEW] [COUNT] [WORKERS]
 #
 # Sample i draws its mismatch from seed SEED+i at the corner's process and
 # passives, reads VREF at code 16 and 25 C, trims with the procedure of
@@ -28,9 +28,6 @@ proc mc::check {corner vdd seed view count workers} {
     if {$view ni {sch ext}} {
         error "unknown view '$view' (sch or ext)"
     }
-    if {$view eq "ext" && ![file isfile [file join $::mc::root build extracted fennel_core.spice]]} {
-        error "VIEW=ext needs build/extracted/fennel_core.spice: run make layout and signoff extract first"
-    }
 }
 
 # Mean, sigma, minimum and maximum of a list.
@@ -48,6 +45,9 @@ proc mc::spread {values} {
 proc mc::run {corner vdd seed view count workers} {
     variable root
     set base [file join $root build mc ${corner}_${vdd}_${seed}_$view]
+    if {$view eq "ext"} {
+        deck::extracted $root
+    }
     file delete -force $base
     set cells [sample::cells $view $base]
     set worker [file join $root scripts lib sample.tcl]
@@ -129,6 +129,11 @@ proc mc::run {corner vdd seed view count workers} {
 }
 
 proc mc::main {arguments} {
+    # arguments alone, before make builds the extracted netlists
+    set only_check [expr {[lindex $arguments 0] eq "check"}]
+    if {$only_check} {
+        set arguments [lrange $arguments 1 end]
+    }
     if {[llength $arguments] < 3 || [llength $arguments] > 6} {
         puts stderr "usage: make mc CORNER=tt VDD=3.3 SEED=7 \[VIEW=sch\] \[COUNT=40\] \[WORKERS=8\]"
         return 2
@@ -142,6 +147,9 @@ proc mc::main {arguments} {
     if {[catch {check $corner $vdd $seed $view $count $workers} message]} {
         puts stderr "make mc: $message"
         return 2
+    }
+    if {$only_check} {
+        return 0
     }
     if {[catch {run $corner $vdd $seed $view $count $workers} ok]} {
         puts stderr "make mc: $ok"

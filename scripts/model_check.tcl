@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # model_check.tcl  Verilog-A model against the transistors (make model-check)
 # ----------------------------------------------------------------------------
-# usage: tclsh scripts/model_check.tcl CORNER [VIEW]
+# usage: tclsh scripts/model_check.tcl [check] CORNER [VIEW]
 #
 # The same procedure as the model bench (scripts/lib/model.tcl), outside
 # signoff: the corner's libraries and supply as the sign-off corners have
@@ -17,20 +17,16 @@ namespace eval model_check {
 
 proc model_check::check {corner view} {
     variable supplies
-    variable root
     if {![dict exists $supplies $corner]} {
         error "unknown corner '$corner' (tt, ss or ff)"
     }
     if {$view ni {sch ext}} {
         error "unknown view '$view' (sch or ext)"
     }
-    if {$view eq "ext" && ![file isfile [file join $root build extracted fennel_core.spice]]} {
-        error "VIEW=ext needs build/extracted/fennel_core.spice: run make layout and signoff extract first"
-    }
 }
 
-# The leaf cells in one file, the extracted core without its shorted
-# dummies for view ext.
+# The leaf cells in one file, for view ext the drawn blocks extracted
+# without their shorted dummies.
 proc model_check::cells {view folder} {
     variable root
     set texts {}
@@ -48,6 +44,9 @@ proc model_check::run {corner view} {
     variable limit
     set vdd [dict get $supplies $corner]
     set vddd [deck::corner $corner vddd]
+    if {$view eq "ext"} {
+        deck::extracted $root
+    }
     set folder [sample::folder [file join $root build model ${corner}_$view]]
     set head [sample::header $corner $vdd 0]
     set cells [cells $view $folder]
@@ -93,6 +92,11 @@ proc model_check::run {corner view} {
 }
 
 proc model_check::main {arguments} {
+    # arguments alone, before make builds the extracted netlists
+    set only_check [expr {[lindex $arguments 0] eq "check"}]
+    if {$only_check} {
+        set arguments [lrange $arguments 1 end]
+    }
     if {[llength $arguments] < 1 || [llength $arguments] > 2} {
         puts stderr "usage: make model-check CORNER=tt \[VIEW=sch\]"
         return 2
@@ -104,6 +108,9 @@ proc model_check::main {arguments} {
     if {[catch {check $corner $view} message]} {
         puts stderr "make model-check: $message"
         return 2
+    }
+    if {$only_check} {
+        return 0
     }
     if {[catch {run $corner $view} ok]} {
         puts stderr "make model-check: $ok"

@@ -22,6 +22,7 @@ runs)
         "tc typ" "tc slow" "tc fast" "trim typ" "psrr typ" "psrr slow" "psrr fast"
         "loop typ" "loop slow" "loop fast" "startup typ" "startup slow" "startup fast"
         "slowramp typ" "slowramp slow" "slowramp fast" "peak typ" "peak slow" "peak fast"
+        "dip typ" "dip slow" "dip fast" "collapse typ" "collapse slow" "collapse fast"
         "lowvdd slow" "vddd typ" "codestep typ" "noise typ" "noise slow" "noise fast"
         "regmacro typ" "regmacro slow" "regmacro fast" "model typ" "model slow" "model fast"
     )
@@ -43,6 +44,10 @@ sf_cold_3v6   sf 3.6 -40 wcs 1.08
 ff_hot_2v5    ff 2.5 125 bcs 1.32
 ss_bcs        ss 2.5 -40 bcs 1.08
 ff_wcs        ff 3.6 125 wcs 1.32
+sf_hot_2v5    sf 2.5 125 typ 1.08
+sf_cold_2v5   sf 2.5 -40 typ 1.08
+fs_hot_2v5    fs 2.5 125 typ 1.32
+fs_cold_2v5   fs 2.5 -40 typ 1.32
 EOF
     } > "$config"
     runs=()
@@ -50,6 +55,10 @@ EOF
         for bench in vref range startup psrr; do
             runs+=("$bench $corner")
         done
+    done
+    # sf and fs at 2.5 V, where the start-up is slowest (design review D7)
+    for corner in sf_hot_2v5 sf_cold_2v5 fs_hot_2v5 fs_cold_2v5; do
+        runs+=("startup $corner")
     done
     ;;
 mc)
@@ -61,7 +70,7 @@ mc)
         read -r corner vdd <<<"$entry"
         out="runs/mc/mc-$corner-$vdd.txt"
         cmd="make -s mc CORNER=$corner VDD=$vdd SEED=101 VIEW=ext"
-        { echo "# $cmd"; echo "# extracted core, schematic of the other blocks; written by scripts/record_runs.sh mc"; } >"$out"
+        { echo "# $cmd"; echo "# fennel_core, fennel_trim and fennel_ls extracted, schematic of the other blocks; written by scripts/record_runs.sh mc"; } >"$out"
         $cmd >>"$out" 2>&1 || status=1
         echo "$cmd: done"
     done
@@ -69,7 +78,7 @@ mc)
         read -r bench corner <<<"$entry"
         out="runs/mc/$bench-$corner-40.txt"
         cmd="signoff sim signoff/fennel_ref.toml $bench --corner $corner --samples 40 -j 8 --out build/runs/$bench-$corner-40"
-        { echo "# $cmd"; echo "# 40 mismatch samples (seeds 1 to 40), core extracted; written by scripts/record_runs.sh mc"; } >"$out"
+        { echo "# $cmd"; echo "# 40 mismatch samples (seeds 1 to 40), fennel_core, fennel_trim and fennel_ls extracted; written by scripts/record_runs.sh mc"; } >"$out"
         $cmd >>"$out" 2>&1 || status=1
         for figures in $(find "build/runs/$bench-$corner-40/spec" -name run.log | sort); do
             echo "# figures printed in ${figures#build/runs/$bench-$corner-40/spec/}" >>"$out"
@@ -101,7 +110,7 @@ for entry in "${runs[@]}"; do
         rm -f "$timing" "$timing.out"
         {
             echo "# $cmd"
-            echo "# nominal sample, core extracted unless the log says schematic; exit status $code; $spent; written by scripts/record_runs.sh"
+            echo "# nominal sample, fennel_core, fennel_trim and fennel_ls extracted, the others as schematics; exit status $code; $spent; written by scripts/record_runs.sh"
             echo "$log"
             # signoff's summary cuts long lists short, so the figures that the
             # bench printed follow whole: a Tcl bench's in command.log, the

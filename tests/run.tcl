@@ -38,6 +38,18 @@ proc near_list {expected actual} {
 }
 customMatch near_list near_list
 
+# Files in build/ and build/extracted/ with their times, to see that a
+# refused make target built nothing
+proc build_state {} {
+    set paths {}
+    foreach folder [list [file join $::project build] [file join $::project build extracted]] {
+        foreach path [lsort [glob -nocomplain -directory $folder *]] {
+            lappend paths [list $path [file mtime $path]]
+        }
+    }
+    return $paths
+}
+
 set files [lsort [glob -nocomplain -directory $tests test_*.tcl]]
 
 # Test files share one interpreter and one set of counts.

@@ -49,14 +49,18 @@ test corners-high-vdd {a VDD above 3.6 V is refused} -body {
     run_corners ff 3.61 sch
 } -result {1 {corners: VDD 3.61 V is outside 2.5 to 3.6 V} 0}
 
-test corners-ext {the extracted view is refused while its netlist is missing} -setup {
+test corners-ext {the extracted view is refused while a netlist is missing} -setup {
     set saved_root $corners::root
     set corners::root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] fennel_noext_[pid]]
 } -body {
-    corners::check tt 3.3 ext
+    corners::includes ext
 } -cleanup {
     set corners::root $saved_root
-} -returnCodes error -match glob -result {the extracted view needs build/extracted/fennel_core.spice*}
+} -returnCodes error -result {the extracted view needs build/extracted/fennel_core.spice, build/extracted/fennel_trim.spice, build/extracted/fennel_ls.spice (make extract)}
+
+test corners-ext-check {the argument check alone builds nothing and needs no netlist} -body {
+    run_corners check tt 3.3 ext
+} -result {0 {} 0}
 
 test corners-bad-view {an unknown view is refused} -body {
     run_corners tt 3.3 layout
@@ -116,6 +120,25 @@ test corners-bench {the bench includes the blocks in order at its corner} -setup
     file delete -force $scratch
 } -result {{fennel_core.sp fennel_trim.sp fennel_ls.sp fennel_ea.sp fennel_startup.sp fennel_ref.sp} {.temp -40} {vdd_source 0 PWL(0 0 10e-6 2.5)} {vddd_source 0 PWL(0 0 10e-6 1.08)} {tran 200e-9 200e-6} {* fennel_ref temperature point, ss, VDD 2.5 V, -40 C}}
 
+test corners-bench-ext {view ext includes every drawn block extracted} -setup {
+    file mkdir [file join $scratch sch] [file join $scratch build extracted]
+    foreach block $deck::blocks {
+        deck::write [file join $scratch sch $block.sp] "* $block"
+    }
+    foreach block [deck::drawn] {
+        deck::write [file join $scratch build extracted $block.spice] "* $block"
+    }
+    set corners::root $scratch
+} -body {
+    set text [corners::bench tt 3.3 25 wave.txt ext]
+    lmap line [lsearch -all -inline -glob [split $text \n] .include*] {
+        file join {*}[lrange [file split [lindex $line 1]] end-1 end]
+    }
+} -cleanup {
+    set corners::root $saved_root
+    file delete -force $scratch
+} -result {extracted/fennel_core.spice extracted/fennel_trim.spice extracted/fennel_ls.spice sch/fennel_ea.sp sch/fennel_startup.sp sch/fennel_ref.sp}
+
 test corners-missing-netlist {a missing block netlist fails before any run} -setup {
     file mkdir [file join $scratch sch]
     deck::write [file join $scratch sch fennel_core.sp] "* fennel_core"
@@ -134,3 +157,13 @@ test corners-make-refuses {make corners with a bad corner fails and writes nothi
     list $status [string match "*unknown corner 'tx'*" $output] \
         [expr {[glob -nocomplain -directory [file join $project build corners] *] eq $before}]
 } -result {1 1 1}
+
+test corners-make-refuses-ext {make corners VIEW=ext with a bad corner or view fails before drawing or extracting} -body {
+    set before [build_state]
+    set results {}
+    foreach {arguments message} {{CORNER=tx VIEW=ext} "unknown corner 'tx'" {VDD=5 VIEW=ext} "outside 2.5 to 3.6 V" {VIEW=bad} "unknown view 'bad'"} {
+        set status [catch {exec make -s -C $project corners {*}$arguments 2>@1} output]
+        lappend results $status [string match "*$message*" $output] [string match "*drawing*" $output]
+    }
+    lappend results [expr {[build_state] eq $before}]
+} -result {1 1 0 1 1 0 1 1 0 1}

@@ -36,3 +36,9 @@ test mc-make-refuses {make mc with a bad corner fails and writes nothing} -body 
     list $status [string match "*unknown corner 'tx'*" $output] \
         [expr {[glob -nocomplain -directory [file join $project build mc] *] eq $before}]
 } -result {1 1 1}
+
+test mc-make-refuses-ext {make mc VIEW=ext with a bad seed fails before drawing or extracting} -body {
+    set before [build_state]
+    set status [catch {exec make -s -C $project mc SEED=0 VIEW=ext 2>@1} output]
+    list $status [string match "*SEED '0'*" $output] [string match "*drawing*" $output] [expr {[build_state] eq $before}]
+} -result {1 1 0 1}

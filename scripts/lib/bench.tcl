@@ -298,38 +298,20 @@ proc bench::without_shorted {text} {
 
 # Deck lines of an operating point seeded from a settled ramp, up to and
 # including the op inside .control, which prints vref_op for same_state.
-# The op runs at the ngspice default gmin of 1e-12 S: at the transient's
-# 1e-15 S it did not converge from the seeds at the slow corner, 125 C,
-# where 1e-12 did (doc/failures.rst, section 13).
-proc bench::seeded_op {settled {gmin 1e-12} {keeper 0}} {
-    set lines [list ".option gmin=$gmin" [nodesets $settled]]
-    if {$keeper} {
-        lappend lines [format "VKEEP  vkeep  0  DC %.9f" [dict get $settled vref]] \
-            "RKEEP  vkeep  VREF  100meg"
-    }
+proc bench::seeded_op {settled {options "gmin=1e-12"}} {
+    set lines [list ".option $options" [nodesets $settled]]
     join [concat $lines [list ".control" "op" "let vref_op = v(VREF)" "print vref_op"]] \n
 }
 
-# The cells of an AC deck: without the shorted dummies, and without the
-# start-up's devices, which are off in the running state and carry pA.
-# With them the seeded operating point could settle with the start-up
-# latch set and the pull-up gate held, where the loop is open (VREF 0.95
-# and 1.22 V at the slow corner, 125 C, doc/failures.rst, section 24).
-# Their AC result is the same as the full cells' wherever both converge.
-proc bench::small_signal_cells {text} {
-    without_instances fennel_startup X* [without_shorted $text]
-}
-
-# The two cell files of a seeded AC run, written into the run folder from
-# the cells file: the small-signal cells and the cells without the shorted
-# dummies. Returns their paths, quiet first.
+# The cells of an AC deck, written into the run folder from the cells file:
+# the whole circuit as built, start-up included, less only the shorted
+# dummies (instances with every pin on one net), which carry no current
+# and no signal but gave NaN in the operating point (doc/failures.rst,
+# section 23). Returns the file's path.
 proc bench::ac_cells {cells} {
-    set text [read_file $cells]
-    set quiet [file join [folder] cells_small_signal.spice]
-    write_file $quiet [small_signal_cells $text]
-    set full [file join [folder] cells_without_dummies.spice]
-    write_file $full [without_shorted $text]
-    list $quiet $full
+    set path [file join [folder] cells_ac.spice]
+    write_file $path [without_shorted [read_file $cells]]
+    return $path
 }
 
 # Supply rejection deck at code 16, VDD through 10 Ohm, with the measures
@@ -348,53 +330,48 @@ proc bench::psrr_deck {vdd extra op_lines cells} {
         $extra [list ".endc" ".end"]] \n
 }
 
-# The settled nodes less the start-up's own, which the AC deck lacks.
-proc bench::small_signal_nodes {settled} {
-    dict filter $settled script {node volts} {
-        expr {![string match xdut.xsu.* $node]}
-    }
-}
-
 # Runs an AC deck whose operating point is seeded from settled, and returns
 # its values once the operating point is the settled state. make_deck is a
-# command prefix that takes the seeded_op lines and a cells file. The
-# operating point can fall into another state from good seeds: the zero
-# state without the start-up's devices and the clamp state with them, both
-# seen at the slow corner, 125 C (doc/failures.rst, sections 13 and 24).
-# So the small-signal cells and then the full ones (quiet and full, file
-# paths) are each tried at gmin 1e-12 S and 1e-10 S, and the first
-# operating point in the settled state is taken. Last, the small-signal
-# cells are tried with a 100 MOhm keeper from VREF to its settled value:
-# at the slow corner, 125 C, Newton left the seeds for the zero state
-# without it (doc/failures.rst, section 27). The keeper carries pA in the
-# settled state and adds 10 nS at VREF, under 0.2 % of the core's own.
-proc bench::seeded_run {name make_deck settled quiet full} {
+# command prefix that takes the seeded_op lines and a cells file. The cells
+# are the whole circuit (bench::ac_cells): no instance of the start-up is
+# left out and no source or keeper sits on a node of the macro (design
+# review D4). The op is tried at the transient's own gmin of 1e-15 S, the
+# same with tighter pivoting, then at 1e-12 S and 1e-10 S. At the slow
+# corner, 125 C, only 1e-15 S found the settled state of the whole circuit
+# at code 0 and only the tighter pivots at code 16, and an earlier design
+# converged only at 1e-12 S (doc/failures.rst, sections 13 and 33). Each try
+# runs its operating point alone first, in a deck that quits after it,
+# because a failed op is retried by every AC run of a deck, each time for
+# minutes (doc/failures.rst, section 24). A line of the bench's output
+# names the options of the try that made the figures.
+proc bench::seeded_run {name make_deck settled cells} {
+    set pivots "pivtol=1e-15 pivrel=1e-5"
+    set tries [list \
+        g1e-15  "gmin=1e-15" \
+        g1e-15p "gmin=1e-15 $pivots" \
+        g1e-12  "gmin=1e-12" \
+        g1e-10  "gmin=1e-10"]
+
     set failures {}
-    set quiet_nodes [small_signal_nodes $settled]
-    foreach cells [list $quiet $full $quiet] seeds [list $quiet_nodes $settled $quiet_nodes] \
-            kind {quiet full kept} keeper {0 0 1} {
-        foreach gmin {1e-12 1e-10} {
-            set op_lines [seeded_op $seeds $gmin $keeper]
-            # the operating point alone first, the deck quitting after it:
-            # a failed one is retried by every AC run of the deck, each time
-            # for minutes
-            set op_only [{*}$make_deck "$op_lines\nquit 0" $cells]
-            set deck [{*}$make_deck $op_lines $cells]
-            if {[catch {values [run ${name}_${kind}_g${gmin}_op $op_only]} values] ||
-                [catch {same_state $values $settled} values]} {
-                lappend failures "$kind cells, gmin $gmin: $values"
-                continue
-            }
-            if {[catch {values [run ${name}_${kind}_g$gmin $deck]} values]} {
-                lappend failures "$kind cells, gmin $gmin: $values"
-                continue
-            }
-            if {[catch {same_state $values $settled} message]} {
-                lappend failures "$kind cells, gmin $gmin: $message"
-                continue
-            }
-            return $values
+    foreach {label options} $tries {
+        set op_lines [seeded_op $settled $options]
+        set op_only [{*}$make_deck "$op_lines\nquit 0" $cells]
+        set deck [{*}$make_deck $op_lines $cells]
+        if {[catch {values [run ${name}_${label}_op $op_only]} values] ||
+            [catch {same_state $values $settled} values]} {
+            lappend failures "$options: $values"
+            continue
         }
+        if {[catch {values [run ${name}_$label $deck]} values]} {
+            lappend failures "$options: $values"
+            continue
+        }
+        if {[catch {same_state $values $settled} message]} {
+            lappend failures "$options: $message"
+            continue
+        }
+        puts "$name: operating point of the whole circuit ($options)"
+        return $values
     }
     error "no operating point of $name is the settled state: [join $failures {; }]"
 }

@@ -84,8 +84,8 @@ proc curve::describe {name corner} {
 # ----------------------------------------------------------------------------
 
 # Header and cell files of a job in its folder, and the variables that the
-# bench procedures read. The cells are the schematics with the extracted
-# core, as signoff gives them.
+# bench procedures read. The cells are the schematics with the drawn
+# blocks extracted, as signoff gives them.
 proc curve::prepare {folder job} {
     variable root
     variable blocks
@@ -94,11 +94,12 @@ proc curve::prepare {folder job} {
     set head [sample::header [dict get $corner process] [dict get $corner vdd] 0]
     bench::write_file $header [regsub -line {^\.temp .*$} $head ".temp [dict get $job temp]"]
 
+    set extracted [deck::extracted $root]
     set text ""
     foreach block $blocks {
         set path [file join $root sch $block.sp]
-        if {$block eq "fennel_core"} {
-            set path [file join $root build extracted fennel_core.spice]
+        if {[dict exists $extracted $block]} {
+            set path [dict get $extracted $block]
         }
         append text [bench::read_file $path] \n
     }
@@ -122,9 +123,8 @@ proc curve::psrr {folder job} {
     set vdd [dict get $job corner vdd]
     set settled [bench::settle psrr_settle $cells 16 $vdd]
 
-    lassign [bench::ac_cells $cells] quiet full
     set values [bench::seeded_run psrr_ac \
-        [list bench::psrr_deck $vdd [list "wrdata psrr.txt rejection"]] $settled $quiet $full]
+        [list bench::psrr_deck $vdd [list "wrdata psrr.txt rejection"]] $settled [bench::ac_cells $cells]]
 
     set rows [lmap row [measure::read_table [file join $folder psrr.txt]] {lrange $row 0 1}]
     dict create rows $rows figures [dict create \
@@ -179,11 +179,7 @@ proc curve::loop {folder job} {
     bench::write_file $cells "$parameters\n$probed"
     set settled [bench::settle loop_settle $cells 16 $vdd]
 
-    set quiet [file join $folder cells_small_signal.spice]
-    bench::write_file $quiet "$parameters\n[bench::small_signal_cells $probed]"
-    set full [file join $folder cells_without_dummies.spice]
-    bench::write_file $full "$parameters\n[bench::without_shorted $probed]"
-    set values [bench::seeded_run loop_ac [list curve::loop_deck $vdd] $settled $quiet $full]
+    set values [bench::seeded_run loop_ac [list curve::loop_deck $vdd] $settled [bench::ac_cells $cells]]
 
     set dc_phase [bench::value $values dc_phase]
     if {abs($dc_phase) >= 90} {

@@ -29,6 +29,9 @@ namespace eval deck {
     variable blocks {
         fennel_core fennel_trim fennel_ls fennel_ea fennel_startup fennel_ref
     }
+
+    # The Makefile's DRAWN list names the drawn blocks
+    variable makefile [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] Makefile]
 }
 
 # ----------------------------------------------------------------------------
@@ -57,6 +60,45 @@ proc deck::netlists {root} {
         lappend paths $path
     }
     return $paths
+}
+
+# The drawn blocks, as DRAWN in the Makefile, which builds their GDS and
+# their extracted netlists.
+proc deck::drawn {} {
+    variable makefile
+    set channel [open $makefile r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^DRAWN\s*:?=\s*(.*?)\s*$} $text -> names] || [llength $names] == 0} {
+        error "no DRAWN list in $makefile"
+    }
+    return $names
+}
+
+# Extracted netlists of the drawn blocks, as a dict from block to path.
+proc deck::extracted {root} {
+    set netlists {}
+    set missing {}
+    foreach block [drawn] {
+        set path [file join $root build extracted $block.spice]
+        if {![file isfile $path]} {
+            lappend missing build/extracted/$block.spice
+        }
+        dict set netlists $block $path
+    }
+    if {[llength $missing]} {
+        error "the extracted view needs [join $missing {, }] (make extract)"
+    }
+    return $netlists
+}
+
+# View ext in words, for the headers of tables.
+proc deck::ext_view {} {
+    set names [drawn]
+    if {[llength $names] > 1} {
+        set names "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+    }
+    return "$names extracted, schematic of the other blocks"
 }
 
 proc deck::corner {name key} {

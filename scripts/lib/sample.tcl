@@ -46,22 +46,19 @@ proc sample::header {corner vdd seed} {
     join $lines \n
 }
 
-# Include lines of the leaf cells, schematic or with the extracted core.
-# The extracted core goes in without its shorted dummies
-# (bench::without_shorted), as a copy in folder.
+# Include lines of the leaf cells, schematics or, for view ext, the drawn
+# blocks extracted. Each extracted netlist goes in without its shorted
+# dummies (bench::without_shorted), as a copy in folder.
 proc sample::cells {view {folder ""}} {
     variable root
+    set extracted [expr {$view eq "ext" ? [deck::extracted $root] : {}}]
     set lines {}
     foreach block {fennel_core fennel_trim fennel_ls fennel_ea fennel_startup} {
         set path [file join $root sch $block.sp]
-        if {$block eq "fennel_core" && $view eq "ext"} {
-            set extracted [file join $root build extracted fennel_core.spice]
-            if {![file isfile $extracted]} {
-                error "missing netlist $extracted"
-            }
+        if {[dict exists $extracted $block]} {
             file mkdir $folder
-            set path [file join $folder fennel_core_without_dummies.spice]
-            bench::write_file $path [bench::without_shorted [bench::read_file $extracted]]
+            set path [file join $folder ${block}_without_dummies.spice]
+            bench::write_file $path [bench::without_shorted [bench::read_file [dict get $extracted $block]]]
         }
         if {![file isfile $path]} {
             error "missing netlist $path"
