@@ -680,3 +680,21 @@ met every point at 2.5 V (at most 47.8 us) and lowered the peak at typ
 and fast, but the earlier release met the amplifier at -40 C with a large
 error and raised the peak at slow from 1.385 to 1.659 V. It was not
 adopted, and the row startup_2v5 is in signoff/pending.
+
+35 A planted fault in the level shifter went uncaught
+-----------------------------------------------------
+
+*Seen:* the clean-clone CI run of c8c5890 failed its faults check:
+fault_circuit, which swaps W and L of the level shifter's latch pull-ups
+in sch/fennel_ls.sp, no longer failed trim_range_high.
+
+*Cause:* since fennel_ls is drawn, every macro bench simulates the
+shifter extracted from its layout, so a change to its schematic no
+longer reaches the macro.
+
+*Fix:* the shifter's case moved to its own configuration
+(signoff/fennel_ls.toml, fault_ls_sizes), where LVS catches it.
+fault_circuit is now a slip in the top level, the trim string's ends
+swapped where the trim segment joins the core, which fails
+trim_range_high at all three corners (-5.6, -4.3 and -7.5 % against at
+least +3 %).

@@ -28,7 +28,7 @@ source(text) = sprintf("set label 99 \"%s\" at screen 0.01, screen 0.025 font \"
 # VREF against temperature after trim
 # ----------------------------------------------------------------------------
 set output "doc/vref_temp.png"
-set title "VREF after a one-point trim at ".temperature(curves."vref_temp-typ.txt")." °C, extracted core"
+set title "VREF after a one-point trim at ".temperature(curves."vref_temp-typ.txt")." °C, drawn blocks extracted"
 set xlabel "Temperature (°C)"
 set ylabel "VREF (V)"
 set xrange [-40:125]
@@ -50,7 +50,7 @@ set offsets
 # ----------------------------------------------------------------------------
 set output "doc/vref_code.png"
 file = curves."vref_code-typ.txt"
-set title "VREF against trim code, typ (".corner(file)."), ".temperature(file)." °C, extracted core"
+set title "VREF against trim code, typ (".corner(file)."), ".temperature(file)." °C, drawn blocks extracted"
 set xlabel "Trim code"
 set ylabel "VREF (V)"
 set xrange [-1:32]
@@ -92,7 +92,7 @@ set offsets
 # Supply rejection
 # ----------------------------------------------------------------------------
 set output "doc/psrr.png"
-set title "PSRR at code 16, 10 pF load, VDD through 10 Ω, extracted core"
+set title "PSRR at code 16, 10 pF load, VDD through 10 Ω, drawn blocks extracted"
 set xlabel "Frequency (Hz)"
 set ylabel "PSRR (dB)"
 set logscale x
@@ -121,7 +121,7 @@ table(tag) = curves."loop-typ-".tag.".txt"
 loop_colour(tag) = tag eq "m40" ? colour_slow : colour_fast
 set xrange [9.999:1.0001e8]
 set xtics ("" 10, "" 100, "" 1e3, "" 1e4, "" 1e5, "" 1e6, "" 1e7, "" 1e8)
-set multiplot title "Main loop gain at code 16, typ (".corner(table("m40"))."), extracted core"
+set multiplot title "Main loop gain at code 16, typ (".corner(table("m40"))."), drawn blocks extracted"
 set size 1, 0.47
 set origin 0, 0.47
 set bmargin 1
@@ -165,7 +165,7 @@ table(name) = curves."startup-typ-".name.".txt"
 settled(name, ramp) = sprintf("%s ramp: settled in %s us, peak %s V", ramp, \
                               figure(table(name), "V in"), figure(table(name), "peak"))
 unset label 99
-set multiplot layout 2, 1 title "Start-up at code 16, typ (".corner(table("10us"))."), ".temperature(table("10us"))." °C, extracted core"
+set multiplot layout 2, 1 title "Start-up at code 16, typ (".corner(table("10us"))."), ".temperature(table("10us"))." °C, drawn blocks extracted"
 set title "1 us and 10 us supply ramps"
 set xlabel "Time (us)"
 set ylabel "Voltage (V)"
