@@ -84,7 +84,7 @@ The drawn core is shown below (`doc/layout.png`, from `layout/plot_core.py`).
 ## 2 Results
 
 The figures below come from the recorded runs under `runs/` and from one
-clean-clone `.ci/run` of commit 8298629 (1924 s of wall time on 8 cores),
+clean-clone `.ci/run` of commit 2685cb7 (1592 s of wall time on 8 cores),
 whose output is `runs/signoff/ci-local.txt` and whose table is
 `runs/signoff/fennel_ref-table.md`. Every macro bench simulates
 fennel_core, fennel_trim and fennel_ls extracted and the amplifier and
@@ -105,7 +105,7 @@ The binding rows and their figures are given in the following table.
 | vref_typical, vref_corners | 1.17 to 1.23 V typ, 1.14 to 1.26 V | 1.2097 typ, 1.2136 slow, 1.2060 fast | record, CI | met |
 | tc_box, 3.3 V, after trim | at most 30 ppm/°C | 5.19 typ, 4.54 slow, 3.28 fast | record | met |
 | trim_accuracy, 40 samples a corner, 25 °C | within ±0.3 % | 120 of 120 from -0.203 to +0.203 % | runs/review/trim-40.txt, CI | met |
-| lowvdd_start, 40 samples, slow | at most 2 mV | at most 0.022 mV | CI | met |
+| lowvdd_start, 40 samples, slow | at most 2 mV | at most 0.023 mV | CI | met |
 | psrr_1k, whole circuit | at least 55 dB | 79.8 typ, 79.6 slow, 61.4 fast | record | met |
 | phase_margin, -40 and 125 °C, codes 0, 16, 31, whole circuit | at least 50° | 73.2 to 79.6 typ, 70.1 to 75.0 slow, 70.1 to 78.3 fast | record | met |
 | startup, 10 µs ramp | at most 50 µs | 36.5 typ, 41.4 slow, 39.6 fast | record | met |
@@ -128,7 +128,7 @@ The project's own rows are given in the following table.
 | dip_vdd0, dip_vdd07, dip_vdd15: VDD to 0, 0.7, 1.5 V for 5 µs | at most 100 µs to 0.1 % | 8.5 to 23.1 µs | record | met |
 | short_vref: VREF shorted through 10 Ω for 10 µs | at most 100 µs to 0.1 % | 14.4 typ, 29.2 slow, 20.2 fast | record | met |
 | slowramp_start, brownout_restart | 1.14 to 1.26 V | 1.2060 to 1.2136 V | record | met |
-| slowramp_mc, 8 samples, slow | 1.14 to 1.26 V | 1.2105 to 1.2141 V; all 40 in runs/mc: 1.2044 to 1.2267 V | CI, record | met |
+| slowramp_mc, 8 samples, slow | 1.14 to 1.26 V | 1.2047 to 1.2224 V; all 40 in runs/mc: 1.2044 to 1.2267 V | CI, record | met |
 | startup_inject, startup_draw | at most 10 nA | at most 0.072 and 8.82 nA | record | met |
 | trim_range_low, trim_range_high | at most -3 %, at least +3 % | -4.63 to -7.99 %, +5.03 to +8.73 % | record | met |
 | vddd_absent, vddd_rest, vddd_lost_hold | at most 1 mV | at most 0.009 mV | CI | met |
