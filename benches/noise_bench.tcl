@@ -97,13 +97,13 @@ proc line_deck {vdd op_lines cells} {
 }
 set values [bench::seeded_run line [list line_deck $vdd] $settled $ac]
 
-set extremes [list [bench::value $values vref_high] [bench::value $values vref_low]]
+set high [bench::value $values vref_high]
+set low [bench::value $values vref_low]
+set extremes [list $high $low]
 foreach name {up_max up_min down_max down_min} {
     if {[dict exists $values $name]} {
         lappend extremes [dict get $values $name]
     }
 }
-set high [bench::value $values vref_high]
-set low [bench::value $values vref_low]
 puts [format "line_uv_per_v = %.2f" [expr {($high - $low) / 1.1 * 1e6}]]
 puts [format "line_span_uv = %.2f" [expr {([tcl::mathfunc::max {*}$extremes] - [tcl::mathfunc::min {*}$extremes]) * 1e6}]]

@@ -11,9 +11,10 @@
 #
 # The code sources jump at the resume, and 10 pF at each code pin makes
 # that jump a 100 ns edge through the 10 kOhm of the input. Without the
-# caps, the resumed run stopped with "timestep too small" in 19 of 40
-# samples, because an altered source sets no breakpoint
-# (doc/failures.rst, section 32).
+# caps, the resumed run stopped with "timestep too small": in 19 of 40
+# samples with an edge of the altered PWL still to come, and in the
+# nominal sample with the jump itself, because an altered source sets no
+# breakpoint (doc/failures.rst, section 32).
 #
 # KLU takes about a third less CPU than Sparse on the extracted macro and
 # gave the same readings to 1 uV on sample 1 at typ.
