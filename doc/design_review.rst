@@ -598,7 +598,7 @@ nominal sample unless a mismatch set is named.
        samples within -0.203 to +0.203 %, in 2080 CPU-s at typ (before KLU
        was set) and 1461 and 1327 CPU-s at slow and fast, against about
        7300 CPU-s for the three before. Records in ``runs/review/trim-40.txt``. CPU of each bench in ``runs/cpu-times.txt``;
-       CI's wall time on a clean clone of 2685cb7 was 1592 s with the new rows (``runs/signoff/ci-local.txt``). The loop bench at slow, 125 C took 9.5 min of wall time under make runs' load, most of it in op tries that failed before one converged.
+       On a clean clone of a354e84, CI took 1685 s of wall time and 12,258 CPU-s with the new rows (``runs/signoff/ci-local.txt``). The wall time is within 30 minutes, but the CPU is still above the 9,000 CPU-s budget, so this finding stays open. The loop bench at slow, 125 C took 9.5 min of wall time under make runs' load, most of it in op tries that failed before one converged.
 
 9 Review of the re-arm change
 -----------------------------
