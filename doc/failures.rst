@@ -698,3 +698,62 @@ fault_circuit is now a slip in the top level, the trim string's ends
 swapped where the trim segment joins the core, which fails
 trim_range_high at all three corners (-5.6, -4.3 and -7.5 % against at
 least +3 %).
+
+36 Start above 2.5 V settled past 50 us with slow devices at 125 C
+------------------------------------------------------------------
+
+*Seen:* with the slow corner's devices and passives at 125 C, the start
+from a 10 us ramp settled in 52.3 us at 3.0 V and 50.7 us at 3.3 V,
+and only at 3.45 V within 50 us (49.97 us, ``runs/review/startup-vdd-ss125.txt``). The startup
+row runs the slow process only at 2.5 V and -40 C, and startup_2v5 only
+at 2.5 V, so no row covered it. The new project row startup_3v3 (3.3 V,
+125 C, each corner's process and passives) failed at slow with 50.674 us.
+
+*Cause:* at the release X falls in tens of ns, and MGR, gated by X, takes
+RG's current out of the clamp's diode MGD at once. MGS, gated by XB,
+holds G on that unfed diode until XB has risen, which took about 4.5 us
+through MXP into 0.6 pF. The pull-up was nearly off for that time, while
+the end of the steal stepped Q3's copy into the core, so VREF fell from
+1.0 to 0.57 V, came back to 1.241 V and settled near 50 us.
+
+*Fix:* XCXB is now 0.3 pF (w = l = 14 um), so XB rises in about 2.5 us
+and VREF dips only to 0.74 V. The start at ss, 125 C settles in 49.1 us
+at 3.0 V, 47.5 us at 3.3 V and 46.1 us at 3.6 V, and still in 52.6 us
+at 2.5 V (was 55.7 us). startup_3v3 is met at every corner. The peak
+rows keep their figures, but a restart at typ now peaks higher in the
+collapse bench, which has no row: 1.82 V after a 2 us dip of VDD (was
+1.73 V) and 2.09 V after a fall of VREF in 1 or 4 us (was 1.54 V)
+(``runs/record/collapse-typ.txt``). On scratch
+copies at ss, 3.3 V, 125 C, these variants were run and not adopted:
+the steal's sense MZN widened to 20 um (VREF cycled between 0.45 and
+0.76 V through repeated releases) or 6 um (50.9 us), the steal held by Z
+alone (47.9 us, but a peak of 1.65 V), MS2 at a quarter of its gate
+area and XCXB doubled (neither started, 0.83 and 0.65 V), and XCXB at
+0.22 and 0.15 pF (faster, but the peak at the slow corner rose from
+1.385 to 1.402 and 1.456 V).
+
+37 AC operating point at the slow corner, 125 C, lost with the faster XB
+-------------------------------------------------------------------------
+
+*Seen:* after the change of section 36, the loop bench at the slow
+corner, 125 C found no operating point at code 0 or code 16. Every try
+(gmin 1e-15 S, the same with tighter pivots, 1e-12 S and 1e-10 S) failed
+gmin and source stepping, and the transient op either stopped for a too
+small time step or ended in the start-up's clamp state near 0.90 V, so
+phase_margin gave no value there.
+
+*Cause:* XCXB has no part in the operating point, and the seeds differed
+from those of the previous start-up by at most 1 mV (node gd) and a few
+microvolts elsewhere. Newton from the seeds stops on a NaN in the HBTs'
+temperature limiting (the log names an npn13G2 of Q2), with ss devices and
+wcs HBTs at 125 C only, and whether one of the stepping methods then
+recovers changes with such small differences in the seeds. Seeds equal to
+a converged solution failed as well. With the HBTs' self-heating off,
+Newton converged at once at code 16, but not at code 0, where the trouble
+moved to a gate line of the trim tree (cb4).
+
+*Fix:* bench::seeded_run has two more tries, the whole circuit with the
+HBTs' self-heating off (selft=0, a few mK at the core's currents) at
+1e-15 S right after the first try, and 1e-13 S, which converged at code 0
+through source stepping. Every try is still held to the settled VREF
+within 5 mV.

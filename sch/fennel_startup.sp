@@ -78,9 +78,13 @@ XMS3   X     V     xs_2  VSS  sg13_hv_nmos w=4u   l=1u  ng=1 as=1.36p ad=1.36p p
 * ----------------------------------------------------------------------------
 * Kick, bounded pull-up and steal, while X is high
 * ----------------------------------------------------------------------------
-* XB rises over a few us after the release, so the clamp hands G to the
+* XB rises over about 2.5 us after the release, so the clamp hands G to the
 * amplifier gradually; a sharp release let the amplifier slew G on a
 * large error and VREF ring down into the zero state at -40 C, code 0.
+* The rise must not be slower, because MGR takes RG's current out of MGD
+* as soon as X falls, and while MGS still holds G on that unfed diode the
+* pull-up is nearly off (slow devices at 125 C then settle past 50 us).
+* A faster rise raises the peak at -40 C.
 * G is held on the diode MGD, so the pull-up MPU mirrors MGD's current (8:1)
 * instead of running open while the amplifier has no bias. RG sets that
 * current from VDD, 7 to 12 uA of pull-up from 2.5 to 3.6 V, about what
@@ -93,7 +97,7 @@ XMKS   gk_1  XB    VDD   VDD  sg13_hv_pmos w=1u   l=1u   ng=1 as=0.34p ad=0.34p 
 XMKL   GF    VSS   gk_1  VDD  sg13_hv_pmos w=0.3u l=100u ng=1 as=0.1p  ad=0.1p  ps=1.28u pd=1.28u ; kick, about 0.5 uA
 XMXN   XB    X     VSS   VSS  sg13_hv_nmos w=1u   l=1u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; X inverted
 XMXP   XB    X     VDD   VDD  sg13_hv_pmos w=0.3u l=40u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; slow rise, see XCXB
-XCXB   XB    VSS   cap_cmim w=20u l=20u                                                            ; about 0.6 pF
+XCXB   XB    VSS   cap_cmim w=14u l=14u                                                            ; about 0.3 pF
 XMGS   G     XB    gd    VDD  sg13_hv_pmos w=2u   l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; clamp switch
 XMGD   gd    gd    VDD   VDD  sg13_hv_pmos w=10u  l=4u  ng=1 as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  ; 1:8 of MPU
 XMGR   gd    X     gr_1  VSS  sg13_hv_nmos w=1u   l=1u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; enable

@@ -335,45 +335,74 @@ proc bench::psrr_deck {vdd extra op_lines cells} {
 # command prefix that takes the seeded_op lines and a cells file. The cells
 # are the whole circuit (bench::ac_cells): no instance of the start-up is
 # left out and no source or keeper sits on a node of the macro (design
-# review D4). The op is tried at the transient's own gmin of 1e-15 S, the
-# same with tighter pivoting, then at 1e-12 S and 1e-10 S. At the slow
-# corner, 125 C, only 1e-15 S found the settled state of the whole circuit
-# at code 0 and only the tighter pivots at code 16, and an earlier design
-# converged only at 1e-12 S (doc/failures.rst, sections 13 and 33). Each try
+# review D4). The op is tried at the transient's own gmin of 1e-15 S, then
+# the same with the HBTs' self-heating off, then at 1e-13 S, at 1e-15 S with
+# tighter pivoting, and at 1e-12 S and 1e-10 S. At the slow corner, 125 C
+# (ss devices, wcs HBTs), Newton from the seeds can stop on a NaN in the
+# HBTs' temperature limiting, and which try converges changes with seeds
+# that differ by microvolts (doc/failures.rst, sections 13, 33 and 37). An
+# HBT of the core dissipates under 1 uW, a few mK, so the try without
+# self-heating changes no node by more than same_state allows. Each try
 # runs its operating point alone first, in a deck that quits after it,
 # because a failed op is retried by every AC run of a deck, each time for
 # minutes (doc/failures.rst, section 24). A line of the bench's output
-# names the options of the try that made the figures.
+# names the try that made the figures.
 proc bench::seeded_run {name make_deck settled cells} {
     set pivots "pivtol=1e-15 pivrel=1e-5"
+    set unheated [without_self_heating $cells]
     set tries [list \
-        g1e-15  "gmin=1e-15" \
-        g1e-15p "gmin=1e-15 $pivots" \
-        g1e-12  "gmin=1e-12" \
-        g1e-10  "gmin=1e-10"]
+        g1e-15  "gmin=1e-15"         $cells \
+        g1e-15n "gmin=1e-15"         $unheated \
+        g1e-13  "gmin=1e-13"         $cells \
+        g1e-15p "gmin=1e-15 $pivots" $cells \
+        g1e-12  "gmin=1e-12"         $cells \
+        g1e-10  "gmin=1e-10"         $cells]
 
     set failures {}
-    foreach {label options} $tries {
+    foreach {label options try_cells} $tries {
+        set what [expr {$try_cells eq $cells ? $options : "$options, HBT self-heating off"}]
         set op_lines [seeded_op $settled $options]
-        set op_only [{*}$make_deck "$op_lines\nquit 0" $cells]
-        set deck [{*}$make_deck $op_lines $cells]
+        set op_only [{*}$make_deck "$op_lines\nquit 0" $try_cells]
+        set deck [{*}$make_deck $op_lines $try_cells]
         if {[catch {values [run ${name}_${label}_op $op_only]} values] ||
             [catch {same_state $values $settled} values]} {
-            lappend failures "$options: $values"
+            lappend failures "$what: $values"
             continue
         }
         if {[catch {values [run ${name}_$label $deck]} values]} {
-            lappend failures "$options: $values"
+            lappend failures "$what: $values"
             continue
         }
         if {[catch {same_state $values $settled} message]} {
-            lappend failures "$options: $message"
+            lappend failures "$what: $message"
             continue
         }
-        puts "$name: operating point of the whole circuit ($options)"
+        puts "$name: operating point of the whole circuit ($what)"
         return $values
     }
     error "no operating point of $name is the settled state: [join $failures {; }]"
+}
+
+# A copy of a cells file beside it whose npn13G2 instances carry selft=0,
+# for the operating-point try without self-heating. Returns its path.
+proc bench::without_self_heating {cells} {
+    set lines {}
+    set count 0
+    foreach line [split [read_file $cells] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase x* [lindex $words 0]] &&
+            [lsearch -nocase -exact $words npn13g2] > 0} {
+            append line " selft=0"
+            incr count
+        }
+        lappend lines $line
+    }
+    if {$count == 0} {
+        error "without_self_heating: no npn13G2 instance in $cells"
+    }
+    set path "[file rootname $cells]_unheated.spice"
+    write_file $path [join $lines \n]
+    return $path
 }
 
 proc bench::nodesets {settled} {
