@@ -203,7 +203,7 @@ table says otherwise.
      - 2.5 to 3.6 V, 25 °C, tt / ss / ff devices
      - 15.5
      - 47.3
-     - 114.6
+     - 118.2
      - µV/V
      - ``runs/record/noise-*.txt``, extracted
    * - PSRR at 1 kHz
@@ -237,15 +237,22 @@ table says otherwise.
    * - Start-up time
      - 10 µs ramp, to 0.1 %, three corners
      -
-     - 36.5
-     - 41.4
+     - 32.0
+     - 40.7
      - µs
      - ``runs/record/startup-*.txt``, extracted
    * - Start-up time at 2.5 V
      - 10 µs ramp, to 0.1 %, 125 °C, tt, ss and ff
      -
-     - 50.4
-     - 55.7
+     - 47.6
+     - 52.6
+     - µs
+     - ``runs/record/startup-*.txt``, extracted
+   * - Start-up time at 3.3 V
+     - 10 µs ramp, to 0.1 %, 125 °C, tt, ss and ff
+     -
+     - 42.3
+     - 47.5
      - µs
      - ``runs/record/startup-*.txt``, extracted
    * - Start-up current after settling
@@ -344,8 +351,12 @@ start-up runs again. After that, a fast fall of VREF re-arms it through
 CVY: a short of VREF, a fall of 1.2 V within 4 µs at typ (1 µs at slow)
 and a dip of VDD to 0 V of 100 ns or more restart the part. A slower
 collapse with the latch set stays at zero until VDD falls far enough to
-reset the latch (a dip to 1 V for 100 µs does). At 2.5 V the start takes
-up to 55.7 µs (ss, 125 °C) against the 50 µs met at 3.3 and 3.6 V. The
+reset the latch (a dip to 1 V for 100 µs does). At 3.3 and 3.6 V the
+start settles within 50 µs at every temperature from -40 to 125 °C with
+tt, ss and ff devices (``runs/corners/``, extracted). Slow devices at
+125 °C are the slowest case. They settle in 49.1 µs at 3.0 V and 47.5 µs
+at 3.3 V, but in 52.6 µs at 2.5 V, and at 2.5 V they exceed 50 µs from
+about 115 °C (``runs/review/startup-vdd-ss125.txt``, extracted). The
 peak VREF during the start and on a restart exceeds 1.26 V, so the next
 stage must tolerate VREF up to VDD for a few microseconds after power-up
 or a restart.
@@ -365,27 +376,27 @@ settled value after the end of the event.
      - Unit
      - Run, view
    * - VDD to 0 V for 5 µs, 1 µs edges
-     - 20.9
-     - 23.1
-     - 21.6
+     - 20.2
+     - 21.8
+     - 20.4
      - µs
      - ``runs/record/dip-*.txt``, extracted
    * - VDD to 0.7 V for 5 µs
-     - 14.8
-     - 15.6
-     - 13.0
+     - 14.9
+     - 15.2
+     - 12.6
      - µs
      - ``runs/record/dip-*.txt``, extracted
    * - VDD to 1.5 V for 5 µs
      - 8.5
      - 9.5
-     - 9.9
+     - 9.2
      - µs
      - ``runs/record/dip-*.txt``, extracted
    * - VREF shorted through 10 Ω for 10 µs
-     - 14.4
-     - 29.2
-     - 20.2
+     - 15.5
+     - 28.5
+     - 17.8
      - µs
      - ``runs/record/dip-*.txt``, extracted
 
@@ -398,8 +409,9 @@ state is lost with VDDD.
 VREF on 1 µs, 10 µs and 1 ms supply ramps at typ is shown below
 (`doc/startup.png`, extracted). The same three starts at slow and fast
 are tabulated in ``runs/curves/startup-slow-*.txt`` and
-``runs/curves/startup-fast-*.txt`` (extracted); on the 10 µs ramp they
-settle in 36.5, 41.4 and 39.5 µs and peak at 1.482, 1.385 and 1.499 V at
+``runs/curves/startup-fast-*.txt`` (extracted). On the 10 µs ramp the
+part settles in 32.0, 40.7 and 36.7 µs (``runs/record/startup-*.txt``)
+and peaks at 1.482, 1.384 and 1.499 V (``runs/record/peak-*.txt``) at
 typ, slow and fast.
 
 .. image:: startup.png

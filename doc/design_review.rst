@@ -566,19 +566,24 @@ nominal sample unless a mismatch set is named.
      - low
      - The start-up drew 10.10 nA at the ss/bcs crossing.
      - Crossings rerun: the ss/bcs draw is unchanged at 10.10 nA (listed); ff devices with wcs
-       passives now have a PSRR figure, 60.2/47.9 dB from the transient
-       reading; sf and fs devices at 2.5 V settle in 40.6 and 39.6 us at
-       -40 C and 51.4 and 51.2 us at 125 C (listed with D7) (``runs/crossings/``).
+       passives now have a PSRR figure, 60.2/48.0 dB from the transient
+       reading; sf and fs devices at 2.5 V settle in 38.9 and 37.8 us at
+       -40 C and 48.2 and 48.6 us at 125 C, and ff and sf devices with wcs
+       passives at 2.5 V, 125 C in 51.1 us (listed with D7) (``runs/crossings/``).
    * - D7
      - high
      - The start-up missed 50 us at 2.5 V. Project row startup_2v5 at
        2.5 V and 125 C at each corner's process.
-     - make corners VIEW=ext at 2.5 and 3.6 V for tt, ss and ff
-       (``runs/corners/*-ext.txt``): every point meets 50 us at 3.6 V
-       (worst 49.3 us, ss at 125 C), and at 2.5 V seven of 36 points
-       miss, worst 51.3 us (tt, -10 C), 55.7 us (ss, 125 C) and 54.5 us
-       (ff, 85 C). The start settles only after a second rise, because
-       the loop loses the first one near 40 us. The row startup_2v5 gives 50.4 us at typ's process, 55.7 us at slow's and 46.8 us at fast's (``runs/record/startup-*.txt``). Three attempts (``runs/attempts/startup_2v5-*.txt``) brought every point under 50 us (attempt 3: at most 47.8 us) but raised the peak at slow from 1.385 to 1.659 V on fast ramps and from 1.666 to 1.772 V on the 1 ms ramp, so none was adopted and the row is in signoff/pending.
+     - make corners VIEW=ext at 2.5, 3.3 and 3.6 V for tt, ss and ff
+       (``runs/corners/*-ext.txt``), with the change of D10: every point
+       at 3.3 and 3.6 V meets 50 us, and at 2.5 V two of 36 points miss,
+       51.5 and 52.6 us (ss, 115 and 125 C). The row startup_2v5 gives
+       47.6 us at typ's process, 52.6 us at slow's and 44.2 us at fast's
+       (``runs/record/startup-*.txt``). Three attempts
+       (``runs/attempts/startup_2v5-*.txt``) brought every point under
+       50 us (attempt 3: at most 47.8 us) but raised the peak at slow from
+       1.385 to 1.659 V on fast ramps and from 1.666 to 1.772 V on the
+       1 ms ramp, so none was adopted and the row is in signoff/pending.
    * - D8
      - low
      - make corners VIEW=ext stopped in a fresh clone for want of the
@@ -599,6 +604,13 @@ nominal sample unless a mismatch set is named.
        was set) and 1461 and 1327 CPU-s at slow and fast, against about
        7300 CPU-s for the three before. Records in ``runs/review/trim-40.txt``. CPU of each bench in ``runs/cpu-times.txt``;
        On a clean clone of a354e84, CI took 1685 s of wall time and 12,258 CPU-s with the new rows (``runs/signoff/ci-local.txt``). The wall time is within 30 minutes, but the CPU is still above the 9,000 CPU-s budget, so this finding stays open. The loop bench at slow, 125 C took 9.5 min of wall time under make runs' load, most of it in op tries that failed before one converged.
+   * - D10
+     - medium
+     - Slow devices at 125 C settled past 50 us up to about 3.4 V (50.7 us at
+       3.3 V): the clamp's diode lost RG's current while XB rose. XCXB
+       cut from 0.6 to 0.3 pF. Row startup_3v3.
+     - startup_3v3 met, 42.3/47.5/38.3 us (``runs/record/startup-*.txt``,
+       ``runs/review/startup-vdd-ss125.txt``).
 
 9 Review of the re-arm change
 -----------------------------
@@ -654,13 +666,13 @@ and reads the recovery to 0.1 % within 95 us and the peak of each event
      - With CVY, Y's delay grows (37 nA into about 1.15 pF) and CVY
        carries about 22 nA into VREF while Y rises.
      - Y sets 85 us after the start of the ramp at typ, 71 us at slow and
-       86 us at fast, 55 us after the release at typ (collapse bench).
+       85 us at fast, 56 us after the release at typ (collapse bench).
        The startup rows are judged after that.
    * - S6
      - medium
      - A short pull of VREF can re-arm the start-up, and the peak on the
        restart is not bounded.
-     - Shorts of 50 ns to 3 us restart the part in 11 to 46 us at the
+     - Shorts of 50 ns to 3 us restart the part in 11 to 45 us at the
        three corners, with peaks up to 2.19 V at typ and 2.41 V at slow
        after a 50 ns short, the same fault as the peak rows (D1).
    * - S7
@@ -689,7 +701,7 @@ and reads the recovery to 0.1 % within 95 us and the peak of each event
      - medium
      - Very short VDD dips of 2 us and less can kick a running VREF.
      - Dips to 0 V of 100 ns to 2 us restart the part in 11 to 25 us at
-       the three corners, with peaks up to 1.73 V.
+       the three corners, with peaks up to 1.82 V (typ, 2 us dip).
 
 10 Not checked yet
 ------------------
@@ -703,8 +715,8 @@ The following points are open.
   ramps and up to 1.67 V on a 1 ms ramp at the slow corner, and up to
   2.4 V on a restart after a short of VREF, above the project's 1.26 V
   (C2, D1, S6); both peak rows are in signoff/pending.
-* The start at 2.5 V settles in up to 55.7 us (D7, startup_2v5 in
-  signoff/pending).
+* The start at 2.5 V settles in up to 52.6 us, with slow devices at
+  125 C (D7, startup_2v5 in signoff/pending).
 * A 10 ms ramp, a brown-out matrix and the start-up's nodes over
   mismatch (S2 to S4) were not run.
 * The model does not cover the start-up, the level shifters without

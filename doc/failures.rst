@@ -745,8 +745,8 @@ phase_margin gave no value there.
 *Cause:* XCXB has no part in the operating point, and the seeds differed
 from those of the previous start-up by at most 1 mV (node gd) and a few
 microvolts elsewhere. Newton from the seeds stops on a NaN in the HBTs'
-temperature limiting (the log names an npn13G2 of Q2), with ss devices and
-wcs HBTs at 125 C only, and whether one of the stepping methods then
+temperature limiting (the log names an npn13G2 of Q2), seen only with
+the slow corner's wcs HBTs, and whether one of the stepping methods then
 recovers changes with such small differences in the seeds. Seeds equal to
 a converged solution failed as well. With the HBTs' self-heating off,
 Newton converged at once at code 16, but not at code 0, where the trouble
@@ -756,4 +756,10 @@ moved to a gate line of the trim tree (cb4).
 HBTs' self-heating off (selft=0, a few mK at the core's currents) at
 1e-15 S right after the first try, and 1e-13 S, which converged at code 0
 through source stepping. Every try is still held to the settled VREF
-within 5 mV.
+within 5 mV. At slow, 125 C the loop bench uses 1e-13 S at code 0 and
+the try without self-heating at codes 16 and 31, and gives the margins
+of the earlier design to 0.01 degree (77.43, 76.21 and 75.00 degrees).
+The noise bench's line deck at slow (-40 C) now fails the first try after
+7 minutes and takes the one without self-heating (15.45 uV/V, as
+before), so the loop and noise benches at slow take about 15 and 8 min
+where they took 12 and 1 min (``runs/cpu-times.txt``).

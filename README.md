@@ -108,12 +108,12 @@ The binding rows and their figures are given in the following table.
 | lowvdd_start, 40 samples, slow | at most 2 mV | at most 0.023 mV | CI | met |
 | psrr_1k, whole circuit | at least 55 dB | 79.8 typ, 79.6 slow, 61.4 fast | record | met |
 | phase_margin, -40 and 125 °C, codes 0, 16, 31, whole circuit | at least 50° | 73.2 to 79.6 typ, 70.1 to 75.0 slow, 70.1 to 78.3 fast | record | met |
-| startup, 10 µs ramp | at most 50 µs | 36.5 typ, 41.4 slow, 39.6 fast | record | met |
+| startup, 10 µs ramp | at most 50 µs | 32.0 typ, 40.7 slow, 36.7 fast | record | met |
 | supply_current, typ | at most 33 µA | 27.5 µA | record | met |
 | model_match | at most 1 mV | 0.16 to 0.22 mV over the three corners | CI | met |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | 0 of 35 checks failed, 0 unknowns | CI | met |
 | flow_routing, flow_setup, flow_hold | 0, at least 0 ns | 0 violations; worst slack 59.5 ns setup and 0.187 ns hold over the slow and fast corners | CI | met |
-| psrr_100k (stretch) | at least 40 dB | 44.8 typ, 42.5 slow, 50.4 fast | record | met |
+| psrr_100k (stretch) | at least 40 dB | 44.8 typ, 42.5 slow, 50.5 fast | record | met |
 | tc_typical (stretch) | at most 15 ppm/°C | 5.19 | record | met |
 
 The project's own rows are given in the following table.
@@ -124,9 +124,10 @@ The project's own rows are given in the following table.
 | q3_supply: Q3's current per volt of VDD | within ±4545 ppm/V | 903 to 937 ppm/V | CI | met |
 | peak_fast_ramp, 1 µs and 10 µs ramps | at most 1.26 V | 1.482 typ, 1.385 slow, 1.500 fast | record | missed, pending |
 | peak_slow_ramp, 1 ms ramp | at most 1.26 V | 1.386 typ, 1.666 slow, 1.235 fast | record | missed, pending |
-| startup_2v5, 10 µs ramp to 2.5 V, 125 °C | at most 50 µs | 50.4 typ, 55.7 slow, 46.8 fast | record | missed, pending |
-| dip_vdd0, dip_vdd07, dip_vdd15: VDD to 0, 0.7, 1.5 V for 5 µs | at most 100 µs to 0.1 % | 8.5 to 23.1 µs | record | met |
-| short_vref: VREF shorted through 10 Ω for 10 µs | at most 100 µs to 0.1 % | 14.4 typ, 29.2 slow, 20.2 fast | record | met |
+| startup_2v5, 10 µs ramp to 2.5 V, 125 °C | at most 50 µs | 47.6 typ, 52.6 slow, 44.2 fast | record | missed at slow, pending |
+| startup_3v3, 10 µs ramp to 3.3 V, 125 °C | at most 50 µs | 42.3 typ, 47.5 slow, 38.3 fast | record | met |
+| dip_vdd0, dip_vdd07, dip_vdd15: VDD to 0, 0.7, 1.5 V for 5 µs | at most 100 µs to 0.1 % | 8.5 to 21.8 µs | record | met |
+| short_vref: VREF shorted through 10 Ω for 10 µs | at most 100 µs to 0.1 % | 15.5 typ, 28.5 slow, 17.8 fast | record | met |
 | slowramp_start, brownout_restart | 1.14 to 1.26 V | 1.2060 to 1.2136 V | record | met |
 | slowramp_mc, 8 samples, slow | 1.14 to 1.26 V | 1.2047 to 1.2224 V; all 40 in runs/mc: 1.2044 to 1.2267 V | CI, record | met |
 | startup_inject, startup_draw | at most 10 nA | at most 0.072 and 8.82 nA | record | met |
@@ -152,8 +153,13 @@ from block runs with mismatch (`runs/model/`). Every part trims within
 after trim is 22.5 ppm/°C; these figures come from the model, which has
 no start-up.
 
-The user's make targets took from 11 s (make layout) and 63 to 124 s
-(make corners with the drawn blocks extracted) to 899 s (make runs) and
+The mismatch records in `runs/mc/` were made before the start-up's
+XB capacitor was cut to 0.3 pF (`doc/failures.rst`, section 36) and were
+not rerun. The capacitor does not enter the settled state, and CI runs
+the trim, low-supply and slow-ramp sample rows on the present design.
+
+The user's make targets took from 11 s (make layout) and 104 to 134 s
+(make corners with the drawn blocks extracted) to 1197 s (make runs) and
 3128 s (make mc-record, six sets, recorded with the core alone extracted)
 on 8 cores; each target's wall time is in `runs/make-times.txt`, and the
 CPU time of each recorded bench run in `runs/cpu-times.txt`
