@@ -349,18 +349,23 @@ proc bench::psrr_deck {vdd extra op_lines cells} {
 # names the try that made the figures.
 proc bench::seeded_run {name make_deck settled cells} {
     set pivots "pivtol=1e-15 pivrel=1e-5"
-    set unheated [without_self_heating $cells]
     set tries [list \
-        g1e-15  "gmin=1e-15"         $cells \
-        g1e-15n "gmin=1e-15"         $unheated \
-        g1e-13  "gmin=1e-13"         $cells \
-        g1e-15p "gmin=1e-15 $pivots" $cells \
-        g1e-12  "gmin=1e-12"         $cells \
-        g1e-10  "gmin=1e-10"         $cells]
+        g1e-15  "gmin=1e-15"         heated \
+        g1e-15n "gmin=1e-15"         unheated \
+        g1e-13  "gmin=1e-13"         heated \
+        g1e-15p "gmin=1e-15 $pivots" heated \
+        g1e-12  "gmin=1e-12"         heated \
+        g1e-10  "gmin=1e-10"         heated]
 
     set failures {}
-    foreach {label options try_cells} $tries {
-        set what [expr {$try_cells eq $cells ? $options : "$options, HBT self-heating off"}]
+    foreach {label options heating} $tries {
+        if {$heating eq "heated"} {
+            set try_cells $cells
+            set what $options
+        } else {
+            set try_cells [without_self_heating $cells]
+            set what "$options, HBT self-heating off"
+        }
         set op_lines [seeded_op $settled $options]
         set op_only [{*}$make_deck "$op_lines\nquit 0" $try_cells]
         set deck [{*}$make_deck $op_lines $try_cells]
