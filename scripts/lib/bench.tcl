@@ -337,12 +337,13 @@ proc bench::psrr_deck {vdd extra op_lines cells} {
 # left out and no source or keeper sits on a node of the macro (design
 # review D4). The op is tried at the transient's own gmin of 1e-15 S, then
 # the same with the HBTs' self-heating off, then at 1e-13 S, at 1e-15 S with
-# tighter pivoting, and at 1e-12 S and 1e-10 S. At the slow corner, 125 C
-# (ss devices, wcs HBTs), Newton from the seeds can stop on a NaN in the
-# HBTs' temperature limiting, and which try converges changes with seeds
-# that differ by microvolts (doc/failures.rst, sections 13, 33 and 37). An
-# HBT of the core dissipates under 1 uW, a few mK, so the try without
-# self-heating changes no node by more than same_state allows. Each try
+# tighter pivoting, and at 1e-12 S and 1e-10 S. With the slow corner's
+# wcs HBTs, Newton from the seeds can stop on a NaN in the HBTs'
+# temperature limiting, and which try converges changes with seeds that
+# differ by microvolts (doc/failures.rst, sections 13, 33 and 37). An HBT
+# of the core dissipates under 1 uW, a few mK, so the try without
+# self-heating linearises the same state, and same_state holds it to the
+# settled VREF like every other try. Each try
 # runs its operating point alone first, in a deck that quits after it,
 # because a failed op is retried by every AC run of a deck, each time for
 # minutes (doc/failures.rst, section 24). A line of the bench's output
