@@ -228,7 +228,9 @@ table says otherwise.
      - µA
      - runs/record/iq-typ.txt, extracted
    * - Phase margin
-     - -40 and 125 °C, codes 0, 16, 31, three corners
+     - -40 and 125 °C, codes 0, 16, 31, three corners; load: the 10 pF
+       MIM capacitor, which follows the capacitor corner (0.9 times at
+       fast, 1.1 times at slow), and the 0.2 pF gate
      - 70.1
      - 73.2
      -
@@ -315,12 +317,10 @@ A tester trims each part with one reading:
 
 The five code lines must reach the macro within 2 ns of each other. A
 step of the code from 15 to 16 with the bits 0.16 or 0.5 ns apart moves
-VREF by no more than 0.05 of a step outside the band between the two
-codes, but with the bits 2 ns apart (8 ns from the first to the last) the
-tree passes through codes 31 and 0 long enough to pull VREF down by
-36 mV (``runs/review/codestep-skew.txt``, extracted). The register's own
-outputs leave within 0.16 ns of each other at its slow corner
-(``runs/review/register-skew.txt``).
+VREF by 0.052 of a step outside the band between the two codes at typ
+(``runs/record/codestep-typ.txt`` and ``runs/review/codestep-skew.txt``,
+extracted). The register's own outputs leave within 0.16 ns of each
+other at its slow corner (``runs/review/register-skew.txt``).
 
 A code step is about 4.85 mV (0.40 %) at the middle of the range. The range
 is -5.95 % to +6.48 % of the code-16 value at typ (`runs/curves/vref_code-typ.txt`,

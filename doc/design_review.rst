@@ -559,9 +559,10 @@ nominal sample unless a mismatch set is named.
        its slow corner (``flow/output_skew.tcl``,
        ``runs/review/register-skew.txt``).
      - code_step met at typ: 0.052 steps. At 0.5 ns a bit also 0.052
-       steps, at 2 ns a bit 7.5 steps (``runs/review/codestep-skew.txt``),
-       so the datasheet asks that the code lines reach the macro within
-       2 ns of each other.
+       steps and at 2 ns a bit 0.059 steps
+       (``runs/review/codestep-skew.txt``); the datasheet asks that the
+       code lines reach the macro within 2 ns of each other, the longest
+       skew run.
    * - D6
      - low
      - The start-up drew 10.10 nA at the ss/bcs crossing.
@@ -611,6 +612,13 @@ nominal sample unless a mismatch set is named.
        cut from 0.6 to 0.3 pF. Row startup_3v3.
      - startup_3v3 met, 42.3/47.5/38.3 us (``runs/record/startup-*.txt``,
        ``runs/review/startup-vdd-ss125.txt``).
+   * - D11
+     - low
+     - Phase margin stated for 10 pF; the bench's MIM load follows the
+       capacitor corner. The 2 ns code-step dip came from the earlier trim
+       tree. Load stated, dip withdrawn.
+     - 2 ns skew: 0.059 steps (``runs/review/codestep-skew.txt``;
+       doc/failures.rst, 38, 39).
 
 9 Review of the re-arm change
 -----------------------------

@@ -763,3 +763,47 @@ The noise bench's line deck at slow (-40 C) now fails the first try after
 7 minutes and takes the one without self-heating (15.45 uV/V, as
 before), so the loop and noise benches at slow take about 15 and 8 min
 where they took 12 and 1 min (``runs/cpu-times.txt``).
+
+38 Phase margin stated for 10 pF while the load follows the capacitor corner
+----------------------------------------------------------------------------
+
+*Seen:* section 4 of the datasheet gave the phase margin at the three
+corners, at least 70.1 degrees, under the table's condition of 10 pF on
+VREF, and the README's binding rows gave 70.1 to 78.3 degrees at fast.
+The loop bench loads VREF with the MIM capacitor of benches/macro.sp
+(w = l = 81.6 um), which is 10 pF at typ and follows the capacitor
+corner: the kit's cornerCAP.lib scales its area capacitance by 0.9 at
+bcs (fast) and 1.1 at wcs (slow). The figure at fast is for about 9 pF.
+
+*Cause:* the table's general condition names the typical load, and the
+phase-margin row, whose figure depends on the load, did not say
+otherwise.
+
+*Fix:* the phase-margin rows of the datasheet and of the README state
+their load: the 10 pF MIM capacitor, which follows the capacitor corner,
+and the 0.2 pF gate. The figures are those of ``runs/record/loop-*.txt``
+with that load. No loop run with a fixed 10 pF at fast was made here.
+
+39 A code-step dip at 2 ns skew kept from the tree before c8c5890
+-----------------------------------------------------------------
+
+*Seen:* section 5 of the datasheet said that with the code bits 2 ns
+apart (8 ns from the first to the last) a step from 15 to 16 passes
+through codes 31 and 0 long enough to pull VREF down by 36 mV, and
+design review D5 gave 7.5 steps, both from the record
+``runs/review/codestep-skew.txt`` committed in c8c5890. On the present
+design at typ (core, trim tree and level shifters extracted) the
+codestep deck with the bits 2 ns apart leaves the band between the two
+codes by 0.059 of a step (0.284 mV), and with 0.5 ns by 0.052.
+
+*Cause:* the 2 ns line of that record was run on the tree before
+c8c5890 and was not run again after that commit redrew the trim tree's
+track plan (section 31). c8c5890 itself gives 0.059 of a step at 2 ns.
+Its parent gives the record's 36.488 mV (7.52 steps) to the last digit,
+and so does c8c5890 with only its fennel_trim GDS taken from the parent,
+where the gate lines crossed the tap stubs.
+
+*Fix:* the record was run again on the present design at 0.5 and 2 ns,
+with the three runs on c8c5890, its parent and the exchanged GDS beside
+them, and the datasheet's clause on the 36 mV dip is withdrawn. The 2 ns
+limit on the code lines stays, the longest skew that was run.

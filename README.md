@@ -107,7 +107,7 @@ The binding rows and their figures are given in the following table.
 | trim_accuracy, 40 samples a corner, 25 °C | within ±0.3 % | 120 of 120 from -0.203 to +0.203 % | runs/review/trim-40.txt, CI | met |
 | lowvdd_start, 40 samples, slow | at most 2 mV | at most 0.023 mV | CI | met |
 | psrr_1k, whole circuit | at least 55 dB | 79.8 typ, 79.6 slow, 61.4 fast | record | met |
-| phase_margin, -40 and 125 °C, codes 0, 16, 31, whole circuit | at least 50° | 73.2 to 79.6 typ, 70.1 to 75.0 slow, 70.1 to 78.3 fast | record | met |
+| phase_margin, -40 and 125 °C, codes 0, 16, 31, whole circuit; load: the 10 pF MIM capacitor, which follows the capacitor corner (0.9 times at fast, 1.1 times at slow), and the 0.2 pF gate | at least 50° | 73.2 to 79.6 typ, 70.1 to 75.0 slow, 70.1 to 78.3 fast | record | met |
 | startup, 10 µs ramp | at most 50 µs | 32.0 typ, 40.7 slow, 36.7 fast | record | met |
 | supply_current, typ | at most 33 µA | 27.5 µA | record | met |
 | model_match | at most 1 mV | 0.16 to 0.22 mV over the three corners | CI | met |
