@@ -271,6 +271,17 @@ proc bench::last_point {path} {
     return $settled
 }
 
+# The index of the subcircuit name among the words of a netlist line, or -1
+# if the line is no X instance: the name comes before the first parameter,
+# after the pins.
+proc bench::subckt_word {words} {
+    if {![string match -nocase x* [lindex $words 0]]} {
+        return -1
+    }
+    set first [lsearch -glob $words *=*]
+    expr {($first < 0 ? [llength $words] : $first) - 1}
+}
+
 # A netlist without its shorted dummies: instances of a subcircuit with
 # every pin on one net, such as the extracted core's dummy npn13G2 ring.
 # They carry no current and no signal, but at zero power the HBT's
@@ -281,11 +292,8 @@ proc bench::without_shorted {text} {
     set lines {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
-        if {[string match -nocase x* [lindex $words 0]]} {
-            # pins run up to the subcircuit name, which comes before the
-            # first parameter
-            set first [lsearch -glob $words *=*]
-            set name [expr {($first < 0 ? [llength $words] : $first) - 1}]
+        set name [subckt_word $words]
+        if {$name > 0} {
             set pins [lrange $words 1 [expr {$name - 1}]]
             if {[llength $pins] >= 2 && [llength [lsort -unique $pins]] == 1} {
                 continue
@@ -396,8 +404,8 @@ proc bench::without_self_heating {cells} {
     set count 0
     foreach line [split [read_file $cells] \n] {
         set words [regexp -all -inline {\S+} $line]
-        if {[string match -nocase x* [lindex $words 0]] &&
-            [lsearch -nocase -exact $words npn13g2] > 0} {
+        set name [subckt_word $words]
+        if {$name > 0 && [string equal -nocase [lindex $words $name] npn13g2]} {
             append line " selft=0"
             incr count
         }
