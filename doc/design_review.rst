@@ -604,7 +604,7 @@ nominal sample unless a mismatch set is named.
        samples within -0.203 to +0.203 %, in 2080 CPU-s at typ (before KLU
        was set) and 1461 and 1327 CPU-s at slow and fast, against about
        7300 CPU-s for the three before. Records in ``runs/review/trim-40.txt``. CPU of each bench in ``runs/cpu-times.txt``;
-       On a clean clone of 295d1ed, CI took 3353 s of wall time and 24,945 CPU-s (``runs/signoff/ci-local.txt``), against 2542 s and 18,703 CPU-s for 833aa26 and 2397 s and 17,789 CPU-s for fe8c908 on the same design, above both budgets, so this finding stays open. The longest job is the loop bench at slow, 125 C (about 22 min under CI's load in the run of 295d1ed, from its run folder's file times, and 16.5 min in that of 833aa26, against 9.5 min under make runs' load before), whose op at code 0 now needs three tries (doc/failures.rst, section 37). The three startup_3v3 runs add about 300 CPU-s. Benches that did not change took 20 to 90 % more CPU time in this session's make runs, which ran beside the design runs, than in the earlier records (``runs/cpu-times.txt``), so part of the rise is the machine's load.
+       On a clean clone of 2bff433, CI took 2368 s of wall time and 17,421 CPU-s (``runs/signoff/ci-local.txt``). Runs on the same design took 2397 s and 17,789 CPU-s (fe8c908), 2542 s and 18,703 CPU-s (833aa26) and 3353 s and 24,945 CPU-s (295d1ed, with only documents changed), so the machine's speed alone moves CI by a third. All are above both budgets, so this finding stays open. The longest job is the loop bench at slow, 125 C (about 13.4 min under CI's load in the run of 2bff433 and 22 min in that of 295d1ed, from their run folders' file times, against 9.5 min under make runs' load before), whose op at code 0 now needs three tries (doc/failures.rst, section 37). The three startup_3v3 runs add about 300 CPU-s. Benches that did not change took 20 to 90 % more CPU time in this session's make runs, which ran beside the design runs, than in the earlier records (``runs/cpu-times.txt``), so part of the rise is the machine's load.
    * - D10
      - medium
      - Slow devices at 125 C settled past 50 us up to about 3.4 V (50.7 us at

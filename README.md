@@ -84,7 +84,7 @@ The drawn core is shown below (`doc/layout.png`, from `layout/plot_core.py`).
 ## 2 Results
 
 The figures below come from the recorded runs under `runs/` and from one
-clean-clone `.ci/run` of commit 295d1ed (3353 s of wall time and 24,945 CPU-s on 8 cores, above the 30-minute and 9,000 CPU-s budgets),
+clean-clone `.ci/run` of commit 2bff433 (2368 s of wall time and 17,421 CPU-s on 8 cores, above the 30-minute and 9,000 CPU-s budgets),
 whose output is `runs/signoff/ci-local.txt` and whose table is
 `runs/signoff/fennel_ref-table.md`. Every macro bench simulates
 fennel_core, fennel_trim and fennel_ls extracted and the amplifier and
